@@ -1,0 +1,51 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+BUILD := build
+
+RTL := rtl/cal_search.sv rtl/code_map.sv
+RUN_DIR := $(BUILD)/signoff/dac.sim.function/spec/function/tt_sample_1
+
+.PHONY: all build rtl synth run test pytest signoff logic-bench clean
+
+all: build
+
+build: rtl synth
+
+# compiled benches and the cosimulation view of code_map
+rtl: $(BUILD)/rtl/cal_search_tb.vvp $(BUILD)/rtl/code_map_cosim.vvp
+
+$(BUILD)/rtl/cal_search_tb.vvp: $(RTL) tb/cal_search_tb.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -s cal_search_tb -o $@ rtl/cal_search.sv tb/cal_search_tb.sv
+
+$(BUILD)/rtl/code_map_cosim.vvp: rtl/code_map.sv tb/code_map_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ rtl/code_map.sv tb/code_map_cosim.sv
+
+# synthesis check, no latch allowed
+synth: $(BUILD)/synth/cal_search.json $(BUILD)/synth/code_map.json
+
+$(BUILD)/synth/%.json: rtl/%.sv
+	mkdir -p $(dir $@)
+	TMPDIR=/tmp yosys -q -l $(BUILD)/synth/$*.log -p "read_slang $<; synth -top $*; check -assert; select -assert-none t:\$$dlatch t:\$$_DLATCH_*; stat; write_json $@"
+
+logic-bench: rtl
+	@$(PYTHON) tb/run_logic.py
+
+run: build
+	$(SIGNOFF) sim signoff/dac.toml function --corner tt --samples 1
+	$(PYTHON) benches/plot_staircase.py $(RUN_DIR) doc/staircase.png
+	@cat $(RUN_DIR)/map.txt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	$(SIGNOFF) run signoff/dac.toml; status=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
+
+test: build pytest signoff
+
+clean:
+	rm -rf $(BUILD)

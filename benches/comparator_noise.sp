@@ -1,0 +1,5 @@
+comparator noise
+.control
+echo "probe = 1"
+.endc
+.end

@@ -1,0 +1,40 @@
+power at 100 MS/s with codes alternating 0 and 1023
+.include fixed_map.sp
+.include ../spice/dac_core.spice
+
+* supplies and reference
+VAVDD avdd 0 {vdd}
+VDVDD dvdd 0 {vdd}
+IREF avdd iref 64u
+RIREF iref avdd 10meg
+
+* clock pin at 100 MHz
+VCLK clk_source 0 pulse(0 {vdd} 2.5n 100p 100p 4.9n 10n)
+RCLK clk_source clk 50
+
+* every data line toggles each cycle, launched just after the rising edge
+VCODE code 0 pulse(0 {vdd} 2.8n 100p 100p 9.9n 20n)
+VHIGH high 0 {vdd}
+VLOW low 0 0
+Xdac iref clk high code code code code code code code code code code low high low high q qb outp outn
++ avdd 0 dvdd 0 dac_fixed_map
+CQ q 0 5f
+CQB qb 0 5f
+
+* output loads
+RLOADP avdd outp 50
+RLOADN avdd outn 50
+CPADP outp 0 2p
+CPADN outn 0 2p
+
+* The loads draw from AVDD, so the output current is counted in the AVDD supply.
+.options reltol=1e-4 klu bypass=1
+.control
+save i(vavdd) i(vdvdd)
+tran 1n 250n 0 1n
+meas tran iavdd avg i(vavdd) from=50n to=250n
+meas tran idvdd avg i(vdvdd) from=50n to=250n
+let power = -(iavdd + idvdd) * {vdd} * 1e3
+echo "p_mw = $&power"
+.endc
+.end

@@ -1,0 +1,40 @@
+Design notes
+============
+
+Each entry records a design or bench failure met while building the converter, with its cause and
+the fix that was kept.
+
+Code map in the simulator
+-------------------------
+
+The first function bench passed the whole map and all outputs of code_map through d_cosim as one
+119-bit input vector and one 77-bit output vector. ngspice stalled at the first clock edge. A probe
+with a plain pass-through module showed that Icarus under d_cosim drops every bit above 32 of a port.
+The cosimulation wrapper now carries the map in four 27-bit slices and the outputs in 18-bit slices,
+and d_cosim lists each port most significant bit first.
+
+Values that d_source sets at time zero never reached d_cosim, so the stimulus file now starts with
+every bit low and the first step begins at 60 ns.
+
+Simulation time of the whole circuit
+------------------------------------
+
+A transient of the whole converter took five minutes for 20 ns. The print step of 20 ps also capped
+the internal time step, so the run took a point every 20 ps. The passes now use a 1 ns print step
+with a 4 ns ceiling and let truncation error set the step.
+
+Once any XSPICE device is present ngspice lowers trtol to 1, and with abstol at 0.1 pA and the default
+charge tolerance each clock edge took about 260 points. An absolute current tolerance of 1 pA, vntol of
+1 uV and chgtol of 1 fC cut the points by three while keeping reltol at 1e-5, which still resolves a
+64 uA cell to about 1 nA. KLU and device bypass cut the cost of each point by a further third.
+
+The cost of a pass grows with clock edges, not with simulated time, so the function bench updates the
+code once per 30 ns clock cycle and reads each level in the last 10 ns before the next capture. The
+settle and power decks still clock the converter at 100 MHz.
+
+Settling measurement
+--------------------
+
+The first settling script took any clock edge after which the output moved by ten LSB as a step. A
+slow step then produced false steps at the edges that followed it, and the script reported no
+settling at all. Steps are now keyed on the data line, each latched by the next falling clock edge.

@@ -1,0 +1,110 @@
+import argparse
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model.search import map_from_word, read_map, write_map  # noqa: E402
+
+BENCH = ROOT / "tb" / "cal_search_tb.sv"
+SEARCH_RTL = ROOT / "rtl" / "cal_search.sv"
+CODE_MAP_RTL = ROOT / "rtl" / "code_map.sv"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def require_tools(*tools):
+    missing = [tool for tool in tools if shutil.which(tool) is None]
+    if missing:
+        raise BenchError(f"missing tool: {', '.join(missing)}")
+
+
+def compile_bench(top, rtl, output):
+    require_tools("iverilog", "vvp")
+    command = ["iverilog", "-g2012", "-s", top, "-o", str(output), str(rtl), str(BENCH)]
+    run = subprocess.run(command, capture_output=True, text=True)
+    if run.returncode != 0 or not Path(output).exists():
+        raise BenchError(f"compile of {top} failed:\n{run.stdout}{run.stderr}")
+    return output
+
+
+def simulate(program, *plusargs):
+    run = subprocess.run(["vvp", "-n", str(program), *plusargs], capture_output=True, text=True)
+    if run.returncode != 0:
+        raise BenchError(f"simulation of {program} stopped with code {run.returncode}:\n{run.stdout}{run.stderr}")
+    return run.stdout
+
+
+# The bench prints each figure once; anything else is a broken run.
+def summary(text):
+    figures = {}
+    for name in ("cases", "failures"):
+        found = re.findall(rf"^{name} = (\d+)$", text, flags=re.MULTILINE)
+        if len(found) != 1:
+            raise BenchError(f"bench printed {len(found)} '{name}' lines:\n{text}")
+        figures[name] = int(found[0])
+    return figures
+
+
+def failed_lines(text):
+    return [line for line in text.splitlines() if line.startswith("failed ")]
+
+
+def run_search_bench(program, case_dir, case_list, show_map=False):
+    plusargs = [f"+case_dir={case_dir}", f"+case_list={case_list}"]
+    if show_map:
+        plusargs.append("+show_map")
+    return simulate(program, *plusargs)
+
+
+def rtl_search(transcript_file, expected_map, work_dir):
+    work_dir = Path(work_dir)
+    work_dir.mkdir(parents=True, exist_ok=True)
+    name = "sample"
+
+    # one-case list with the transcript and, if given, the map to check
+    shutil.copyfile(transcript_file, work_dir / f"{name}.dec")
+    map_file = work_dir / f"{name}.map"
+    map_file.unlink(missing_ok=True)
+    if expected_map is not None:
+        write_map(map_file, expected_map)
+    (work_dir / "cases.txt").write_text(name + "\n")
+
+    program = compile_bench("cal_search_tb", SEARCH_RTL, work_dir / "cal_search_tb.vvp")
+    text = run_search_bench(program, work_dir, work_dir / "cases.txt", show_map=True)
+    figures = summary(text)
+    if figures["cases"] != 1 or figures["failures"] != 0:
+        detail = "\n".join(failed_lines(text)) or text
+        raise BenchError(f"RTL search failed on the transcript {transcript_file}:\n{detail}")
+
+    found = re.findall(rf"^map {name} ([0-9a-fA-F]+)$", text, flags=re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"no map line from the RTL bench:\n{text}")
+    return map_from_word(int(found[0], 16))
+
+
+def main():
+    parser = argparse.ArgumentParser(description="run the RTL search on one model transcript")
+    parser.add_argument("transcript")
+    parser.add_argument("--expected", help="map file written by model.search.write_map")
+    parser.add_argument("--work", default="build/logic/rtl_search")
+    arguments = parser.parse_args()
+
+    try:
+        expected = read_map(arguments.expected) if arguments.expected else None
+        group_map = rtl_search(arguments.transcript, expected, arguments.work)
+    except (BenchError, OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(" ".join(str(code) for code in group_map))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
