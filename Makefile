@@ -32,10 +32,12 @@ $(BUILD)/synth/%.json: rtl/%.sv
 logic-bench: rtl
 	@$(PYTHON) tb/run_logic.py
 
+# signoff sim takes no single sample, so the row's two samples run and the first is shown
 run: build
-	$(SIGNOFF) sim signoff/dac.toml function --corner tt --samples 1
+	$(SIGNOFF) sim signoff/dac.toml function --corner tt --samples 2
 	$(PYTHON) benches/plot_staircase.py $(RUN_DIR) doc/staircase.png
-	@cat $(RUN_DIR)/map.txt
+	@echo "map of sample 1: $$(cat $(RUN_DIR)/map.txt)"
+	@grep -h "agree_lsb" $(RUN_DIR)/command.log
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -14,6 +14,8 @@ XARRAY VBN VBC SWP0 SWP1 SWP2 SWP3 SWP4 SWP5 SWP6 SWP7 SWP8 SWP9 SWP10 SWP11 SWP
 XCMP CALA CALB CLK RST CHOP PD Q QB VBPC VTAIL AVDD AVSS dac_comparator
 
 * line ammeters
+* Zero-volt sources read the cells on each line. In the headroom sweep VAMA also pulls the
+* array side of CALA below the comparator side.
 VAMA CALA CALAA 0
 VAMB CALB CALBA 0
 
@@ -30,11 +32,14 @@ CQ Q AVSS 5f
 CQB QB AVSS 5f
 
 * comparator controls
+* Each decision starts from an operating point in reset, so reset is released at 20 ns and the
+* rest follows the decision timing, CHOP high from 125 ns to 375 ns after the release and CLK
+* rising at 500 ns.
 VRST RSTS AVSS PWL(0 {vdd} 20n {vdd} 20.1n 0)
 RRST RSTS RST 500
-VCHOP CHOPS AVSS PWL(0 0 145n 0 145.1n {vdd} 395n {vdd} 395.1n 0)
+VCHOP CHOPS AVSS PWL(0 0 145.1n 0 145.2n {vdd} 395.1n {vdd} 395.2n 0)
 RCHOP CHOPS CHOP 500
-VCLK CLKS AVSS PWL(0 0 520n 0 520.1n {vdd})
+VCLK CLKS AVSS PWL(0 0 520.1n 0 520.2n {vdd})
 RCLK CLKS CLK 500
 VPD PDS AVSS 0
 RPD PDS PD 500
@@ -114,7 +119,8 @@ RSWN34 OFF SWN34 500
 RSWP35 OFF SWP35 500
 RSWN35 OFF SWN35 500
 
-* routing switches, selected cells driven per group
+* routing switches
+* Cell 0 is compared with cell 1 as one unit, cells 4 to 11 with cells 12 to 19 as eight.
 VUACA UACA AVSS 0
 VUACB UACB AVSS 0
 VUBCA UBCA AVSS 0
@@ -196,6 +202,15 @@ RCB34 OFF CB34 500
 RCA35 OFF CA35 500
 RCB35 OFF CB35 500
 
+* convergence aids
+* Newton stalls on the mirror and the preamp from a zero start, so each operating point starts
+* from a guess that follows the corner through vdd. A 1 Tohm shunt on every node holds the
+* floating drains of the unselected cells.
+.option rshunt=1e12
+.nodeset v(cala)={3*vdd-4.3} v(calb)={3*vdd-4.3} v(calaa)={3*vdd-4.3} v(calba)={3*vdd-4.3}
++ v(xcmp.d1)={vdd-0.25} v(xcmp.d2)={vdd-0.25} v(xcmp.e1)={3*vdd-4.3} v(xcmp.e2)={3*vdd-4.3}
++ v(xcmp.vc)={3*vdd-5.1} v(xcmp.tail)={3*vdd-4.9} v(xcmp.pan)={vdd-0.5} v(xcmp.pap)={vdd-0.5}
+
 .control
 set num_threads=1
 set tstep = 10n
@@ -209,21 +224,17 @@ set vhi = "$&level"
 
 echo "kind size order target_a diff_a inject_cala inject_calb q_v d cala_min_v" > decisions.txt
 
-* per size: four checks in both orders, then a bisection for the offset
+* per size, four checks in both orders and then a bisection for the offset
 foreach size 1 8
   if $size = 1
     set grp = u
     set mag = 5e-7
-    set lo = -1e-6
-    set hi = 1e-6
   else
     set grp = g
     set mag = 2e-6
-    set lo = -4e-6
-    set hi = 4e-6
   end
   set step = 0
-  repeat 12
+  repeat 11
     let next = $step + 1
     set step = "$&next"
     if $step <= 4
@@ -298,13 +309,31 @@ foreach size 1 8
     alter iinja dc=$inja
     alter iinjb dc=$injb
 
-    * one decision from release of reset to the latch
-    tran $tstep 540n 0 $tmax
+    * one decision from the release of reset to the latch
+    tran $tstep 530n 0 $tmax
     let qv = v(q)[length(v(q)) - 1]
-    let larger = qv > $vhi / 2
+    let larger = qv gt $vhi / 2
     let cmin = vecmin(v(calaa))
     echo "$kind $size $order $target $diff $inja $injb $&qv $&larger $&cmin" >> decisions.txt
 
+    * the two order-1 checks open the bracket of the search
+    if $step = 1
+      if larger
+        set lo = -$mag
+        set hi = $mag
+      else
+        let edge = 3 * $mag
+        set lo = $mag
+        set hi = "$&edge"
+      end
+    end
+    if $step = 2
+      if larger
+        let edge = -3 * $mag
+        set lo = "$&edge"
+        set hi = -$mag
+      end
+    end
     if $search = 1
       if larger
         set hi = $target
@@ -315,7 +344,7 @@ foreach size 1 8
   end
 end
 
-* headroom: pull the array side of CALA down until the cells lose current
+* headroom, with the array side of CALA pulled down until the cells lose current
 alter iinja dc=0
 alter iinjb dc=0
 foreach size 1 8
@@ -330,7 +359,7 @@ foreach size 1 8
     alter vgaca dc=$vhi
     alter vgbcb dc=$vhi
   end
-  dc vama 0 1 0.01
+  dc vama 0 1 0.02
   wrdata headroom_{$size}.txt v(calaa) vama#branch
 end
 .endc

@@ -37,12 +37,11 @@ def read_decisions(path):
         if not all(math.isfinite(value) for value in values):
             raise RecordError(f"{path}:{number}: a field is not finite")
         row = dict(zip(DECISION_COLUMNS[1:], values))
-        row["kind"] = kind
-        row["size"] = int(row["size"])
-        row["order"] = int(row["order"])
-        row["d"] = int(row["d"])
-        if row["size"] not in SIZES or row["order"] not in (1, 2) or values[7] not in (0.0, 1.0):
+        if row["size"] not in SIZES or row["order"] not in (1, 2) or row["d"] not in (0, 1):
             raise RecordError(f"{path}:{number}: size, order or decision out of range")
+        row["kind"] = kind
+        for name in ("size", "order", "d"):
+            row[name] = int(row[name])
         rows.append(row)
     return rows
 
@@ -97,7 +96,7 @@ def need_v(path):
                 raise RecordError(f"{path}:{number}: a field is not a number")
     if len(points) < 3:
         raise RecordError(f"{path}: too few sweep points")
-    line0, current0 = points[0]
+    current0 = points[0][1]
     if not current0 > 0:
         raise RecordError(f"{path}: no cell current at the start of the sweep")
     limit = (1 - KNEE_LOSS) * current0

@@ -12,29 +12,36 @@ sys.path.insert(0, str(ROOT / "tb"))
 
 from benches import measure  # noqa: E402
 from model import search as model_search  # noqa: E402
-from model.transfer import transfer_curve  # noqa: E402
+from model.transfer import code_map_outputs, transfer_curve  # noqa: E402
 from rtl_search import rtl_search  # noqa: E402
 
 CELLS = 36
 LSB_BITS = 5
-# One code a clock cycle at 30 ns, because the passes read static currents;
-# the settle and power decks run the converter at 100 MHz.
+# The clock pulses once for each code, because the passes read static currents; the settle
+# and power decks run the converter at 100 MHz.
 CLOCK_PERIOD = 30e-9
 CLOCK_DELAY = 2.5e-9
-STEP = CLOCK_PERIOD
-FIRST_STEP = 60e-9
-WINDOW = 10e-9
-WINDOW_END = STEP + CLOCK_DELAY + CLOCK_PERIOD / 2 - 0.2e-9
-REFERENCE_CURRENT = 64e-6
-UNIT_LSB = 2e-6
 
-# comparator decision timing, from the start of a decision
+# The first state is clocked in at once and the clock then rests for 2.5 us, because the bias
+# filters need about 13 time constants to settle to 10 ppm.
+LOAD_AT = 1e-9
+FIRST_STEP = 2.5e-6
+
+# Pass 1 only feeds the search, so it reads each cell after 30 ns at a looser tolerance. The other
+# passes hold each code for 200 ns and average its last 50 ns, because the cells recover from a
+# switching step with a tail of about 50 ns and the solver scatters a reading by about 100 ppm.
+SEARCH_TIMING = dict(step=30e-9, window=10e-9, reltol=1e-4)
+LINEARITY_TIMING = dict(step=200e-9, window=50e-9, reltol=1e-5)
+
+# comparator decision timing from the start of a decision; reset covers the mirror's recovery
+# from the previous pair, and CHOP swaps the mirror for the middle half of the integration
 DECISION = 1.0e-6
 RESET_END = 0.40e-6
-CHOP_AT = 0.65e-6
-LATCH_AT = 0.90e-6
-LATCH_END = 0.98e-6
-READ_AT = 0.96e-6
+CHOP_ON = RESET_END + 125e-9
+CHOP_OFF = RESET_END + 375e-9
+LATCH_AT = RESET_END + 500e-9
+READ_AT = LATCH_AT + 30e-9
+LATCH_END = LATCH_AT + 60e-9
 
 STIMULUS_BITS = (
     [f"map{bit}" for bit in reversed(range(3 * CELLS))]
@@ -59,8 +66,16 @@ def bus(name, count):
     return " ".join(f"{name}{index}" for index in range(count))
 
 
-def circuit(clock_pulses):
-    lines = [
+def clock_source(rising_edges, vdd):
+    points = [(0.0, 0.0)]
+    for edge in rising_edges:
+        points += [(edge, 0.0), (edge + 100e-12, vdd),
+                   (edge + CLOCK_PERIOD / 2, vdd), (edge + CLOCK_PERIOD / 2 + 100e-12, 0.0)]
+    return "VCLK clk_source 0 pwl(" + " ".join(f"{time:.5e} {level:g}" for time, level in points) + ")"
+
+
+def circuit(rising_edges, vdd):
+    return "\n".join([
         "* supplies and reference",
         "VAVDD avdd 0 {vdd}",
         "VDVDD dvdd 0 {vdd}",
@@ -68,8 +83,7 @@ def circuit(clock_pulses):
         "RIREF iref avdd 10meg",
         "",
         "* clock pin through the source impedance",
-        f"VCLK clk_source 0 pulse(0 {{vdd}} {CLOCK_DELAY} 100p 100p {CLOCK_PERIOD / 2 - 100e-12} {CLOCK_PERIOD}"
-        f" {clock_pulses})",
+        clock_source(rising_edges, vdd),
         "RCLK clk_source clk 50",
         "",
         "* output loads, with ammeters on the supply side",
@@ -80,6 +94,21 @@ def circuit(clock_pulses):
         "CPADP outp 0 2p",
         "CPADN outn 0 2p",
         "",
+        "* comparator output load",
+        "CQ q 0 5f",
+        "CQB qb 0 5f",
+        "",
+        "* converter",
+        "Xcore iref clk cken " + bus("d", CELLS) + " " + bus("en", CELLS) + " " + bus("lsb", LSB_BITS)
+        + " " + bus("ca", CELLS) + " " + bus("cb", CELLS)
+        + " cmpclk cmprst chop pd q qb outp outn avdd 0 dvdd 0 dac_core",
+        "",
+        "* logic pins, each driven through a cell's output resistance",
+    ] + [f"R_{name} b_{name} {name} 500" for name in LOGIC_OUTPUTS + PIN_BITS]) + "\n"
+
+
+def cosimulated_logic():
+    return "\n".join([
         "* digital stimulus",
         '.model stimulus_source d_source(input_file="stimulus.txt")',
         "Astimulus [" + " ".join(f"s_{name}" for name in STIMULUS_BITS) + "] stimulus_source",
@@ -89,102 +118,129 @@ def circuit(clock_pulses):
         '.model code_map_model d_cosim simulation="ivlng" sim_args=["code_map_cosim.vvp"]',
         "Aclock_sense [clk] [s_clk] clock_sense",
         "Acode_map [s_clk " + " ".join(f"s_{name}" for name in STIMULUS_BITS[3 * CELLS:3 * CELLS + 10])
-        + " " + " ".join(f"s_{name}" for name in STIMULUS_BITS[:3 * CELLS]) + "] [" + " ".join(f"s_{name}" for name in LOGIC_OUTPUTS) + "] code_map_model",
+        + " " + " ".join(f"s_{name}" for name in STIMULUS_BITS[:3 * CELLS]) + "] ["
+        + " ".join(f"s_{name}" for name in LOGIC_OUTPUTS) + "] code_map_model",
         "",
-        "* logic outputs with real edges and a cell's drive",
+        "* logic outputs with real edges",
         ".model logic_pin dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)",
         "Alogic_pins [" + " ".join(f"s_{name}" for name in LOGIC_OUTPUTS + PIN_BITS) + "] ["
         + " ".join(f"b_{name}" for name in LOGIC_OUTPUTS + PIN_BITS) + "] logic_pin",
-    ]
-    for name in LOGIC_OUTPUTS + PIN_BITS:
-        lines.append(f"R_{name} b_{name} {name} 500")
-    lines += [
-        "",
-        "* comparator output load",
-        "CQ q 0 5f",
-        "CQB qb 0 5f",
-        "",
-        "* converter",
-        "Xcore iref clk cken " + bus("d", CELLS) + " " + bus("en", CELLS) + " " + bus("lsb", LSB_BITS)
-        + " " + bus("ca", CELLS) + " " + bus("cb", CELLS)
-        + " cmpclk cmprst chop pd q qb outp outn avdd 0 dvdd 0 dac_core",
-    ]
+    ]) + "\n"
+
+
+# Passes that only read static levels take code_map's outputs from the model as PWL sources,
+# because any XSPICE device makes ngspice lower trtol to 1 and doubles the cost of each edge.
+def modelled_logic(events, vdd):
+    levels = {name: [] for name in LOGIC_OUTPUTS + PIN_BITS}
+    edges = rising_edges(events)
+    for time, values in events:
+        for name in PIN_BITS:
+            levels[name].append((time, values.get(name, 0)))
+
+        # code_map's registers move only on a clock edge
+        later = [edge for edge in edges if edge > time]
+        if not later:
+            continue
+        data, enable, lsb = code_map_outputs(values["group_map"], values["code"])
+        launch = later[0] + 10e-12
+        outputs = {f"d{cell}": (data >> cell) & 1 for cell in range(CELLS)}
+        outputs.update({f"en{cell}": (enable >> cell) & 1 for cell in range(CELLS)})
+        outputs.update({f"lsb{bit}": (lsb >> bit) & 1 for bit in range(LSB_BITS)})
+        for name, level in outputs.items():
+            levels[name].append((launch, level))
+    lines = []
+    for name, changes in levels.items():
+        points = [(0.0, changes[0][1])]
+        for time, level in changes[1:]:
+            if level != points[-1][1]:
+                points += [(time, points[-1][1]), (time + 100e-12, level)]
+        if len(points) == 1:
+            lines.append(f"V_{name} b_{name} 0 {points[0][1] * vdd:g}")
+        else:
+            pairs = " ".join(f"{time:.4e} {level * vdd:g}" for time, level in points)
+            lines.append(f"V_{name} b_{name} 0 pwl({pairs})")
     return "\n".join(lines) + "\n"
 
 
-def deck(header, netlist, stop, saves):
+def deck(header, netlist, stop, saves, reltol):
     return "\n".join([
         "function bench pass",
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'spice' / 'dac_core.spice'}",
         ".include circuit.sp",
-        ".options reltol=1e-5 abstol=1e-12 vntol=1e-6 chgtol=1e-12 klu bypass=1",
+        ".include logic.sp",
+        f".options reltol={reltol:g} abstol=1e-12 vntol=1e-6 chgtol=1e-12 klu bypass=1",
         ".control",
         "save " + " ".join(saves),
         f"tran 1n {stop:.6g} 0 4n",
         "wrdata record.txt " + " ".join(saves),
+        "rusage all",
         ".endc",
         ".end",
         "",
     ])
 
 
-def state_word(values):
-    return " ".join(("1s" if values.get(name, 0) else "0s") for name in STIMULUS_BITS)
-
-
-def map_bits(group_map):
-    word = model_search.map_word(group_map)
-    return {f"map{bit}": (word >> bit) & 1 for bit in range(3 * CELLS)}
-
-
-def code_bits(code):
-    return {f"code{bit}": (code >> bit) & 1 for bit in range(10)}
-
-
-def conversion(group_map, code):
-    values = {"cken": 1, "pd": 1, "cmprst": 1}
-    values.update(map_bits(group_map))
-    values.update(code_bits(code))
-    return values
+def state_bits(state):
+    bits = {name: state.get(name, 0) for name in PIN_BITS}
+    word = model_search.map_word(state["group_map"])
+    bits.update({f"map{bit}": (word >> bit) & 1 for bit in range(3 * CELLS)})
+    bits.update({f"code{bit}": (state["code"] >> bit) & 1 for bit in range(10)})
+    return bits
 
 
 def write_stimulus(path, events):
-    lines = [f"0 {state_word({})}"]
-    for time, values in events:
-        lines.append(f"{time:.6e} {state_word(values)}")
+    rows = [(0.0, {name: 0 for name in STIMULUS_BITS})] + [(time, state_bits(state)) for time, state in events]
+    lines = [f"{time:.6e} " + " ".join("1s" if bits[name] else "0s" for name in STIMULUS_BITS)
+             for time, bits in rows]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def conversion_steps(steps):
-    events = [(FIRST_STEP + index * STEP, conversion(group_map, code))
-              for index, (group_map, code) in enumerate(steps)]
-    windows = [(FIRST_STEP + index * STEP + WINDOW_END - WINDOW, FIRST_STEP + index * STEP + WINDOW_END)
+def conversion(group_map, code):
+    return {"group_map": group_map, "code": code, "cken": 1, "pd": 1, "cmprst": 1}
+
+
+# each reading ends just before the clock edge that captures the next code
+def conversion_steps(steps, timing):
+    step = timing["step"]
+    end = step + CLOCK_DELAY + CLOCK_PERIOD / 2 - 0.2e-9
+    events = [(LOAD_AT, conversion(*steps[0]))]
+    events += [(FIRST_STEP + index * step, conversion(group_map, code))
+               for index, (group_map, code) in enumerate(steps)]
+    windows = [(FIRST_STEP + index * step + end - timing["window"], FIRST_STEP + index * step + end)
                for index in range(len(steps))]
-    return events, windows, FIRST_STEP + len(steps) * STEP + WINDOW_END
+    return events, windows, FIRST_STEP + len(steps) * step + end
 
 
-def run_pass(folder, header, netlist, events, stop, saves, columns, clock_pulses):
+# one clock pulse for each conversion event, none while the comparator decides
+def rising_edges(events):
+    return sorted({time + CLOCK_DELAY for time, state in events if state.get("cken")})
+
+
+def prepare_pass(folder, header, netlist, events, stop, saves, timing, cosimulated):
+    vdd = float(os.environ["SIGNOFF_VDD"])
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(folder.parent / "code_map_cosim.vvp", folder / "code_map_cosim.vvp")
-    (folder / "circuit.sp").write_text(circuit(clock_pulses))
-    write_stimulus(folder / "stimulus.txt", events)
-    (folder / "pass.sp").write_text(deck(header, netlist, stop, saves))
+    (folder / "circuit.sp").write_text(circuit(rising_edges(events), vdd))
+    if cosimulated:
+        shutil.copyfile(folder.parent / "code_map_cosim.vvp", folder / "code_map_cosim.vvp")
+        write_stimulus(folder / "stimulus.txt", events)
+        (folder / "logic.sp").write_text(cosimulated_logic())
+    else:
+        (folder / "logic.sp").write_text(modelled_logic(events, vdd))
+    (folder / "pass.sp").write_text(deck(header, netlist, stop, saves, timing["reltol"]))
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n")
-    with open(folder / "pass.log", "w") as log:
-        run = subprocess.run(["ngspice", "-b", "pass.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if run.returncode != 0:
-        raise BenchError(f"ngspice stopped with code {run.returncode} in {folder}, see pass.log")
+    log = open(folder / "pass.log", "w")
+    return subprocess.Popen(["ngspice", "-b", "pass.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish_pass(folder, process, columns):
+    if process.wait() != 0:
+        raise BenchError(f"ngspice stopped with code {process.returncode} in {folder}, see pass.log")
     if not (folder / "record.txt").exists():
         raise BenchError(f"ngspice wrote no record in {folder}, see pass.log")
     data = measure.read_table(folder / "record.txt", 2 * columns)
-    time = data[:, 0]
-    return time, [data[:, 2 * index + 1] for index in range(columns)]
-
-
-def clock_pulses(until):
-    return int((until - CLOCK_DELAY) // CLOCK_PERIOD) + 1
+    return data[:, 0], [data[:, 2 * index + 1] for index in range(columns)]
 
 
 def compile_code_map(folder):
@@ -197,28 +253,28 @@ def compile_code_map(folder):
         raise BenchError(f"code_map does not compile:\n{run.stderr}")
 
 
-def single_cell_map(cell, others):
-    group_map = list(others)
-    group_map[cell] = model_search.G1
-    return group_map
-
-
 def read_elements(time, current, windows):
     return [measure.window_average(time, current, start, stop) for start, stop in windows]
 
 
+def single_cell_map(cell):
+    group_map = [model_search.G2] * CELLS
+    group_map[cell] = model_search.G1
+    return group_map
+
+
 def pass_one(folder, header, netlist):
     # each cell alone on OUTP with every other cell conducting to OUTN
-    steps = [([model_search.G2] * CELLS, 0)]
-    steps += [(single_cell_map(cell, [model_search.G2] * CELLS), 32) for cell in range(CELLS)]
-    events, windows, stop = conversion_steps(steps)
-    time, (current,) = run_pass(folder, header, netlist, events, stop, ["i(vmeasp)"], 1, clock_pulses(stop))
+    steps = [([model_search.G2] * CELLS, 0)] + [(single_cell_map(cell), 32) for cell in range(CELLS)]
+    events, windows, stop = conversion_steps(steps, SEARCH_TIMING)
+    process = prepare_pass(folder, header, netlist, events, stop, ["i(vmeasp)"], SEARCH_TIMING, cosimulated=False)
+    time, (current,) = finish_pass(folder, process, 1)
     readings = read_elements(time, current, windows)
     return measure.element_currents(readings[0], readings[1:])
 
 
+# swap the cell with the one in G1, so the rest keeps its place on OUTN at code 32
 def kept_cell_map(group_map, cell):
-    # swap the cell with the one in G1, so the rest keeps its place on OUTN at code 32
     swapped = list(group_map)
     first = group_map.index(model_search.G1)
     swapped[first], swapped[cell] = group_map[cell], model_search.G1
@@ -226,56 +282,66 @@ def kept_cell_map(group_map, cell):
 
 
 def decision_events(start, cala, calb):
-    events = []
-    base = {"cken": 0, "pd": 0, "cmprst": 1}
-    base.update(map_bits([model_search.OFF] * CELLS))
+    base = {"group_map": [model_search.OFF] * CELLS, "code": 0, "cken": 0, "pd": 0, "cmprst": 1}
     base.update({f"ca{cell}": 1 for cell in range(CELLS) if (cala >> cell) & 1})
     base.update({f"cb{cell}": 1 for cell in range(CELLS) if (calb >> cell) & 1})
-    events.append((start, dict(base)))
     released = dict(base, cmprst=0)
-    events.append((start + RESET_END, released))
-    chopped = dict(released, chop=1)
-    events.append((start + CHOP_AT, chopped))
-    events.append((start + LATCH_AT, dict(chopped, cmpclk=1)))
-    events.append((start + LATCH_END, dict(chopped, cmpclk=0)))
-    return events
+    return [
+        (start, base),
+        (start + RESET_END, released),
+        (start + CHOP_ON, dict(released, chop=1)),
+        (start + CHOP_OFF, released),
+        (start + LATCH_AT, dict(released, cmpclk=1)),
+        (start + LATCH_END, released),
+    ]
 
 
-def pass_two(folder, header, netlist, group_map, pairs):
-    # kept cells alone, the lsb bits, then the 32-code staircase
+def start_pass_one_b(folder, header, netlist, group_map, pairs):
+    # kept cells alone and the lsb bits, with the final cells conducting
     kept = [cell for cell in range(CELLS) if group_map[cell] != model_search.OFF]
-    steps = [(group_map, 0)]
-    steps += [(kept_cell_map(group_map, cell), 32) for cell in kept]
+    steps = [(group_map, 0)] + [(kept_cell_map(group_map, cell), 32) for cell in kept]
     steps += [(group_map, 1 << bit) for bit in range(LSB_BITS)]
-    codes = [33 * k for k in range(32)]
-    steps += [(group_map, code) for code in codes]
-    events, windows, conversion_end = conversion_steps(steps)
+    events, windows, conversion_end = conversion_steps(steps, LINEARITY_TIMING)
 
-    # pass 3 with the drivers' clock gated and every cell off the outputs
-    idle = conversion(group_map, 0)
-    idle.update(map_bits([model_search.OFF] * CELLS))
+    # pass 3, every cell off the outputs and the drivers' clock gated and held
+    idle = conversion([model_search.OFF] * CELLS, 0)
     events.append((conversion_end, idle))
-    clock_end = conversion_end + 2 * CLOCK_PERIOD
-    events.append((clock_end + 1e-9, dict(idle, cken=0)))
-    decisions = []
-    start = clock_end + CLOCK_PERIOD
+    events.append((conversion_end + CLOCK_PERIOD, dict(idle, cken=0)))
+    moments = []
+    start = conversion_end + 2 * CLOCK_PERIOD
     for pair in pairs:
         for cala, calb in ((pair.cala, pair.calb), (pair.calb, pair.cala)):
             events += decision_events(start, cala, calb)
-            decisions.append(start + READ_AT)
+            moments.append(start + READ_AT)
             start += DECISION
-    stop = start
+    process = prepare_pass(folder, header, netlist, events, start, ["i(vmeasp)", "v(q)"], LINEARITY_TIMING,
+                           cosimulated=False)
+    return process, kept, windows, moments
 
-    time, (current, q_voltage) = run_pass(folder, header, netlist, events, stop, ["i(vmeasp)", "v(q)"], 2,
-                                          clock_pulses(clock_end))
+
+def finish_pass_one_b(folder, process, kept, windows, moments):
+    time, (current, q_voltage) = finish_pass(folder, process, 2)
     readings = read_elements(time, current, windows)
-    idle_current = readings[0]
-    cells = dict(zip(kept, measure.element_currents(idle_current, readings[1:1 + len(kept)])))
-    lsb = measure.element_currents(idle_current, readings[1 + len(kept):1 + len(kept) + LSB_BITS])
-    staircase = readings[1 + len(kept) + LSB_BITS:]
-    answers = [int(np.interp(moment, time, q_voltage) > 0.5 * float(os.environ["SIGNOFF_VDD"]))
-               for moment in decisions]
-    return idle_current, cells, lsb, codes, staircase, answers
+    idle = readings[0]
+    cells = dict(zip(kept, measure.element_currents(idle, readings[1:1 + len(kept)])))
+    lsb = measure.element_currents(idle, readings[1 + len(kept):])
+    threshold = 0.5 * float(os.environ["SIGNOFF_VDD"])
+    answers = [int(np.interp(moment, time, q_voltage) > threshold) for moment in moments]
+    return idle, cells, lsb, answers
+
+
+def start_pass_two(folder, header, netlist, group_map):
+    # the 32-code staircase through code_map
+    codes = [33 * k for k in range(32)]
+    events, windows, stop = conversion_steps([(group_map, code) for code in codes], LINEARITY_TIMING)
+    process = prepare_pass(folder, header, netlist, events, stop, ["i(vmeasp)"], LINEARITY_TIMING,
+                           cosimulated=True)
+    return process, codes, windows
+
+
+def finish_pass_two(folder, process, windows):
+    time, (current,) = finish_pass(folder, process, 1)
+    return read_elements(time, current, windows)
 
 
 def main():
@@ -300,8 +366,13 @@ def main():
     group_map = rtl_search(folder / "transcript.txt", result.group_map, folder / "rtl")
     pairs = measure.firm_pairs(result.transcript)
 
-    # passes 1b, 2 and 3 on the same netlist
-    idle, cells, lsb, codes, staircase, answers = pass_two(folder / "pass2", header, netlist, group_map, pairs)
+    # passes 1b with 3, and 2, side by side on the same netlist
+    one_b = start_pass_one_b(folder / "pass1b", header, netlist, group_map, pairs)
+    process, codes, windows = start_pass_two(folder / "pass2", header, netlist, group_map)
+    idle, cells, lsb, answers = finish_pass_one_b(folder / "pass1b", *one_b)
+    staircase = finish_pass_two(folder / "pass2", process, windows)
+
+    # model prediction from the pass 1b currents
     cell_currents = [cells.get(cell, 0.0) for cell in range(CELLS)]
     predicted = transfer_curve(codes, group_map, idle, cell_currents, lsb)
     agree, lsb_size = measure.agreement_lsb(staircase, predicted)
@@ -312,8 +383,7 @@ def main():
         answer = measure.decode(answers[2 * index], answers[2 * index + 1])
         pair_errors += int(answer != pair.answer)
 
-    with open(folder / "map.txt", "w") as handle:
-        handle.write(" ".join(str(code) for code in group_map) + "\n")
+    (folder / "map.txt").write_text(" ".join(model_search.GROUP_NAMES.get(code, "off") for code in group_map) + "\n")
     np.savetxt(folder / "staircase.txt", np.column_stack([codes, staircase, predicted]),
                header="code measured_a predicted_a")
     print("map: " + " ".join(model_search.GROUP_NAMES.get(code, "off") for code in group_map))

@@ -30,11 +30,12 @@ CPADN outn 0 2p
 * The loads draw from AVDD, so the output current is counted in the AVDD supply.
 .options reltol=1e-4 klu bypass=1
 .control
-save i(vavdd) i(vdvdd)
+save i(vavdd) i(vdvdd) v(avdd)
 tran 1n 250n 0 1n
 meas tran iavdd avg i(vavdd) from=50n to=250n
 meas tran idvdd avg i(vdvdd) from=50n to=250n
-let power = -(iavdd + idvdd) * {vdd} * 1e3
+meas tran supply avg v(avdd) from=50n to=250n
+let power = -(iavdd + idvdd) * supply * 1e3
 echo "p_mw = $&power"
 .endc
 .end

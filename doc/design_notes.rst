@@ -38,3 +38,35 @@ Settling measurement
 The first settling script took any clock edge after which the output moved by ten LSB as a step. A
 slow step then produced false steps at the edges that followed it, and the script reported no
 settling at all. Steps are now keyed on the data line, each latched by the next falling clock edge.
+
+Static readings of the function bench
+-------------------------------------
+
+The first function bench started each pass from an operating point with every cell disabled. The
+bias filters then settled for microseconds and the pass 1 readings drifted from 70 uA down to 64 uA
+across the steps. Each pass now starts in the state of its first step, clocks it in at once and rests
+for 2.5 us before the first reading.
+
+With a code held for 30 ns the staircase at code 1023 fell 0.1% (1.2 LSB) short of the summed
+single-cell readings, while an operating point of the same arrays showed superposition within
+17 ppm. The cells and their bias recover from a switching step with a tail of about 50 ns, so a
+reading 20 ns after the step is still low. Holding each code for 150 ns brought the full-scale
+ratio within 60 ppm.
+
+Run-to-run scatter of the readings stays near 100 ppm of the output current with reltol at 1e-5,
+because a bias line near 0.85 V is only solved to about 9 uV.
+
+Driver size
+-----------
+
+The first driver used a two-phase local clock and clocked keepers, 32 transistors, and the 41 drivers
+held 70% of the devices of the whole circuit. The driver now uses one local clock inverter, weak
+always-on keepers and NOR output gates, 24 transistors. Its first NOR sizing crossed at 1.0 V,
+below the switches' turn-on, so the pull-ups were widened to 4 um and the pull-downs lengthened to
+0.6 um, which moved the crossing to 1.45 V.
+
+The 24-transistor driver first used keepers 1 um long. In one mismatch sample at tt, three MSB
+drivers and one LSB driver stuck with their slave node near 0.79 V, because the keeper held it
+against the master's inverter through the slave gate and the output inverter never flipped. The
+keepers are now 4 um long and the transmission gates 0.84 um wide, and 41 drivers with mismatch
+followed their data at tt and at ss_cold in every sample tried.

@@ -21,3 +21,13 @@ def code_current(code, group_map, idle, cell_currents, lsb_currents):
 
 def transfer_curve(codes, group_map, idle, cell_currents, lsb_currents):
     return [code_current(code, group_map, idle, cell_currents, lsb_currents) for code in codes]
+
+
+# the registered outputs of code_map for one code, as bit masks
+def code_map_outputs(group_map, code):
+    data = enable = 0
+    for cell, group in enumerate(group_map):
+        if group in GROUP_UNITS and group != OFF:
+            enable |= 1 << cell
+            data |= ((code >> group_bit(group)) & 1) << cell
+    return data, enable, code & ((1 << LSB_BITS) - 1)

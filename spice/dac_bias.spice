@@ -58,7 +58,7 @@ XMD12 PD IREP AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=160 l=11 ad=46.4 as=46.4 p
 XMD13 PD IREP AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=160 l=11 ad=46.4 as=46.4 pd=320.6 ps=320.6
 XMD14 PD IREP AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=160 l=11 ad=46.4 as=46.4 pd=320.6 ps=320.6
 XMD15 PD IREP AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=160 l=11 ad=46.4 as=46.4 pd=320.6 ps=320.6
-* W/L 1000 at 1 mA keeps the cascode saturated at ff and 85 C, the output one has the same density
+* W/L 1000 keeps the 1 mA cascode saturated at ff and 85 C. The output cascode has the same density.
 XMCD IREP VCP PD AVDD sky130_fd_pr__pfet_01v8_lvt w=1000 l=1 nf=4 ad=290 as=290 pd=2001 ps=2001
 XMCO LTOP VCP PO AVDD sky130_fd_pr__pfet_01v8_lvt w=62.5 l=1 ad=18.12 as=18.12 pd=125.6 ps=125.6
 

@@ -1,15 +1,19 @@
 .subckt dac_bias_comparator VBN VBPC VTAIL AVDD AVSS
 
 * reference leg from the unit bias
+* an eighth of the unit cell's width for 8 uA at the unit's overdrive
 XMREF NREF VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=1.12 l=1.35 ad=0.32 as=0.32 pd=2.82 ps=2.82
+* lvt so that NREF stays above 1 V and XMREF saturated at ss and -40 C
 XMPD NREF NREF AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * tail bias
+* 8 uA copies of the reference leg
 XMPT VTAIL NREF AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMTD VTAIL VTAIL AVSS AVSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* a fifth of the preamp tail, L of 2 as in the tail
+XMTD VTAIL VTAIL AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* cascode bias
-XMSK VBPC VTAIL AVSS AVSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRC AVDD NC AVSS sky130_fd_pr__res_high_po_0p69 l=50
-XMPC VBPC VBPC NC AVDD sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
+* follower bias for the cascode gates
+XMPB VBPC NREF AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the same device as the follower's current sink
+XMBD VBPC VBPC AVSS AVSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends

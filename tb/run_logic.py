@@ -13,6 +13,7 @@ from model.search import (  # noqa: E402
     CELLS, DESIGN_TARGET, SPECIFICATION_FLOOR, comparator, map_word, mask, search,
     write_map, write_transcript,
 )
+from model.transfer import code_map_outputs  # noqa: E402
 from rtl_search import (  # noqa: E402
     CODE_MAP_RTL, SEARCH_RTL, BenchError, compile_bench, failed_lines, run_search_bench,
     simulate, summary,
@@ -100,15 +101,6 @@ def write_search_cases(case_dir):
     return len(results), [f"failed {name}: model {', '.join(found)}" for name, found in problems.items() if found]
 
 
-def expected_outputs(group_map, code):
-    d = en = 0
-    for cell, group in enumerate(group_map):
-        if 1 <= group <= 5:
-            en |= 1 << cell
-            d |= ((code >> (4 + group)) & 1) << cell
-    return d, en, code & 0x1F
-
-
 def write_code_map_vectors(path):
     rng = np.random.default_rng(20)
     lines = []
@@ -117,7 +109,7 @@ def write_code_map_vectors(path):
         codes = [0, 1023] + [int(code) for code in rng.integers(0, 1024, CODES_PER_MAP - 2)]
         lines.append(f"code_map_{index:03d} {map_word(group_map):027x} {len(codes)}")
         for code in codes:
-            d, en, lsb = expected_outputs(group_map, code)
+            d, en, lsb = code_map_outputs(group_map, code)
             lines.append(f"{code:03x} {d:09x} {en:09x} {lsb:02x}")
     path.write_text("\n".join(lines) + "\n")
 
