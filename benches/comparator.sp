@@ -14,9 +14,9 @@ XARRAY VBN VBC SWP0 SWP1 SWP2 SWP3 SWP4 SWP5 SWP6 SWP7 SWP8 SWP9 SWP10 SWP11 SWP
 XCMP CALA CALB CLK RST CHOP PD Q QB VBPC VTAIL AVDD AVSS dac_comparator
 
 * line ammeters
-* Zero-volt sources read the cells on each line. In the headroom sweep VAMA also pulls the
+* Zero-volt sources read the cells on each line. In the headroom ramp VAMA also pulls the
 * array side of CALA below the comparator side.
-VAMA CALA CALAA 0
+VAMA CALA CALAA PWL(0 0 1 0)
 VAMB CALB CALBA 0
 
 * difference trim
@@ -345,8 +345,14 @@ foreach size 1 8
 end
 
 * headroom, with the array side of CALA pulled down until the cells lose current
+* A slow ramp replaces a dc sweep, whose points each fall back to gmin stepping once the cells
+* leave saturation. At 20 mV/us the line capacitance adds about 10 nA to the current read.
 alter iinja dc=0
 alter iinjb dc=0
+alter @vrst[pwl] = [ 0 $vhi 1 $vhi ]
+alter @vchop[pwl] = [ 0 0 1 0 ]
+alter @vclk[pwl] = [ 0 0 1 0 ]
+alter @vama[pwl] = [ 0 0 50e-6 1 ]
 foreach size 1 8
   alter vuaca dc=0
   alter vubcb dc=0
@@ -359,7 +365,7 @@ foreach size 1 8
     alter vgaca dc=$vhi
     alter vgbcb dc=$vhi
   end
-  dc vama 0 1 0.02
+  tran 1u 50u
   wrdata headroom_{$size}.txt v(calaa) vama#branch
 end
 .endc

@@ -99,10 +99,11 @@ def need_v(path):
     current0 = points[0][1]
     if not current0 > 0:
         raise RecordError(f"{path}: no cell current at the start of the sweep")
+    # the sweep is a slow ramp, so small steps back at its start are allowed
+    if points[-1][0] > points[0][0] - 0.1:
+        raise RecordError(f"{path}: line voltage does not fall along the sweep")
     limit = (1 - KNEE_LOSS) * current0
     for (line_a, current_a), (line_b, current_b) in zip(points, points[1:]):
-        if line_b >= line_a:
-            raise RecordError(f"{path}: line voltage does not fall along the sweep")
         if current_b < limit:
             share = (current_a - limit) / (current_a - current_b)
             return line_a + share * (line_b - line_a)

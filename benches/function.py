@@ -27,11 +27,13 @@ CLOCK_DELAY = 2.5e-9
 LOAD_AT = 1e-9
 FIRST_STEP = 2.5e-6
 
-# Pass 1 only feeds the search, so it reads each cell after 30 ns at a looser tolerance. The other
-# passes hold each code for 200 ns and average its last 50 ns, because the cells recover from a
-# switching step with a tail of about 50 ns and the solver scatters a reading by about 100 ppm.
+# Pass 1 only feeds the search, so it reads each cell after 30 ns at a looser tolerance. Passes 1b
+# and 2 hold each code for 200 ns and average its last 50 ns, because the cells recover from a
+# switching step with a tail of about 50 ns, and they tighten reltol to 3e-6, because at 1e-5 the
+# bias lines are solved only to about 9 uV and a reading scatters by about 100 ppm.
 SEARCH_TIMING = dict(step=30e-9, window=10e-9, reltol=1e-4)
-LINEARITY_TIMING = dict(step=200e-9, window=50e-9, reltol=1e-5)
+LINEARITY_TIMING = dict(step=200e-9, window=50e-9, reltol=3e-6)
+DECISION_TIMING = dict(step=30e-9, window=10e-9, reltol=1e-4)
 
 # comparator decision timing from the start of a decision; reset covers the mirror's recovery
 # from the previous pair, and CHOP swaps the mirror for the middle half of the integration
@@ -296,38 +298,45 @@ def decision_events(start, cala, calb):
     ]
 
 
-def start_pass_one_b(folder, header, netlist, group_map, pairs):
+def start_pass_one_b(folder, header, netlist, group_map):
     # kept cells alone and the lsb bits, with the final cells conducting
     kept = [cell for cell in range(CELLS) if group_map[cell] != model_search.OFF]
     steps = [(group_map, 0)] + [(kept_cell_map(group_map, cell), 32) for cell in kept]
     steps += [(group_map, 1 << bit) for bit in range(LSB_BITS)]
-    events, windows, conversion_end = conversion_steps(steps, LINEARITY_TIMING)
+    events, windows, stop = conversion_steps(steps, LINEARITY_TIMING)
+    process = prepare_pass(folder, header, netlist, events, stop, ["i(vmeasp)"], LINEARITY_TIMING,
+                           cosimulated=False)
+    return process, kept, windows
 
-    # pass 3, every cell off the outputs and the drivers' clock gated and held
-    idle = conversion([model_search.OFF] * CELLS, 0)
-    events.append((conversion_end, idle))
-    events.append((conversion_end + CLOCK_PERIOD, dict(idle, cken=0)))
+
+def finish_pass_one_b(folder, process, kept, windows):
+    time, (current,) = finish_pass(folder, process, 1)
+    readings = read_elements(time, current, windows)
+    idle = readings[0]
+    cells = dict(zip(kept, measure.element_currents(idle, readings[1:1 + len(kept)])))
+    lsb = measure.element_currents(idle, readings[1 + len(kept):])
+    return idle, cells, lsb
+
+
+def start_pass_three(folder, header, netlist, pairs):
+    # every cell off the outputs, the comparator awake, then the drivers' clock gated and held
+    idle = dict(conversion([model_search.OFF] * CELLS, 0), pd=0)
+    events = [(LOAD_AT, idle), (LOAD_AT + CLOCK_PERIOD, dict(idle, cken=0))]
     moments = []
-    start = conversion_end + 2 * CLOCK_PERIOD
+    start = FIRST_STEP
     for pair in pairs:
         for cala, calb in ((pair.cala, pair.calb), (pair.calb, pair.cala)):
             events += decision_events(start, cala, calb)
             moments.append(start + READ_AT)
             start += DECISION
-    process = prepare_pass(folder, header, netlist, events, start, ["i(vmeasp)", "v(q)"], LINEARITY_TIMING,
-                           cosimulated=False)
-    return process, kept, windows, moments
+    process = prepare_pass(folder, header, netlist, events, start, ["v(q)"], DECISION_TIMING, cosimulated=False)
+    return process, moments
 
 
-def finish_pass_one_b(folder, process, kept, windows, moments):
-    time, (current, q_voltage) = finish_pass(folder, process, 2)
-    readings = read_elements(time, current, windows)
-    idle = readings[0]
-    cells = dict(zip(kept, measure.element_currents(idle, readings[1:1 + len(kept)])))
-    lsb = measure.element_currents(idle, readings[1 + len(kept):])
+def finish_pass_three(folder, process, moments):
+    time, (q_voltage,) = finish_pass(folder, process, 1)
     threshold = 0.5 * float(os.environ["SIGNOFF_VDD"])
-    answers = [int(np.interp(moment, time, q_voltage) > threshold) for moment in moments]
-    return idle, cells, lsb, answers
+    return [int(np.interp(moment, time, q_voltage) > threshold) for moment in moments]
 
 
 def start_pass_two(folder, header, netlist, group_map):
@@ -366,11 +375,14 @@ def main():
     group_map = rtl_search(folder / "transcript.txt", result.group_map, folder / "rtl")
     pairs = measure.firm_pairs(result.transcript)
 
-    # passes 1b with 3, and 2, side by side on the same netlist
-    one_b = start_pass_one_b(folder / "pass1b", header, netlist, group_map, pairs)
-    process, codes, windows = start_pass_two(folder / "pass2", header, netlist, group_map)
-    idle, cells, lsb, answers = finish_pass_one_b(folder / "pass1b", *one_b)
+    # passes 1b, 2 and 3 side by side on the same netlist
+    one_b = start_pass_one_b(folder / "pass1b", header, netlist, group_map)
+    two = start_pass_two(folder / "pass2", header, netlist, group_map)
+    three = start_pass_three(folder / "pass3", header, netlist, pairs)
+    idle, cells, lsb = finish_pass_one_b(folder / "pass1b", *one_b)
+    process, codes, windows = two
     staircase = finish_pass_two(folder / "pass2", process, windows)
+    answers = finish_pass_three(folder / "pass3", *three)
 
     # model prediction from the pass 1b currents
     cell_currents = [cells.get(cell, 0.0) for cell in range(CELLS)]

@@ -210,6 +210,31 @@ def test_garbled_sweep_fails(run_folder):
     assert "headroom_8.txt" in result.stderr
 
 
+def test_ramp_settling_at_its_start_is_accepted(run_folder):
+    path = run_folder / "headroom_1.txt"
+    lines = path.read_text().splitlines()
+    fields = lines[0].split()
+    fields[1] = "1.24000000e+00"
+    lines[0] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    figures = dict(comparator_post.figures(str(run_folder)))
+    assert figures["margin_unit_v"] == pytest.approx(0.355, abs=1e-6)
+
+
+def test_sweep_that_does_not_fall_fails(run_folder):
+    path = run_folder / "headroom_8.txt"
+    lines = path.read_text().splitlines()
+    flat = []
+    for line in lines:
+        fields = line.split()
+        fields[1] = "1.00000000e+00"
+        flat.append(" ".join(fields))
+    path.write_text("\n".join(flat) + "\n")
+    result = run_script(run_folder)
+    assert result.returncode != 0
+    assert "does not fall" in result.stderr
+
+
 def test_sweep_without_knee_fails(run_folder):
     path = run_folder / "headroom_1.txt"
     lines = path.read_text().splitlines()
