@@ -14,9 +14,9 @@ XARRAY VBN VBC SWP0 SWP1 SWP2 SWP3 SWP4 SWP5 SWP6 SWP7 SWP8 SWP9 SWP10 SWP11 SWP
 XCMP CALA CALB CLK RST CHOP PD Q QB VBPC VTAIL AVDD AVSS dac_comparator
 
 * line ammeters
-* Zero-volt sources read the cells on each line. In the headroom sweep VAMA also pulls the
+* Zero-volt sources read the cells on each line. In the headroom ramp VAMA also pulls the
 * array side of CALA below the comparator side.
-VAMA CALA CALAA 0
+VAMA CALA CALAA PWL(0 0 1 0)
 VAMB CALB CALBA 0
 
 * difference trim
@@ -217,22 +217,17 @@ RCB35 OFF CB35 500
 .control
 set num_threads=1
 
+* logic high level
+op
+let level = v(avdd)
+set vhi = "$&level"
+
 foreach size 1 8
   * route the pair, A on the diode side
   alter vuaca dc=0
   alter vubcb dc=0
   alter vgaca dc=0
   alter vgbcb dc=0
-  if $size = 1
-    alter vuaca dc=1
-    alter vubcb dc=1
-  else
-    alter vgaca dc=1
-    alter vgbcb dc=1
-  end
-  op
-  let level = v(avdd)
-  set vhi = "$&level"
   if $size = 1
     alter vuaca dc=$vhi
     alter vubcb dc=$vhi
@@ -249,7 +244,7 @@ foreach size 1 8
   let diff = vama#branch - vamb#branch
   set diff = "$&diff"
 
-  * released, the integrating node is balanced by the trim with a few Newton steps
+  * released, the integrating node is balanced by the trim in a few Newton steps
   alter vrst dc=0
   let trim = $diff
   set trim = "$&trim"
@@ -284,7 +279,7 @@ foreach size 1 8
   alter iinjb dc=$sinkb
   op
   let balance = v(calb) - v(cala)
-  echo "size $size balanced to $&balance V with $trim A on CALB"
+  echo "size $size balanced to $&balance V, trim $trim A with CALB positive"
 
   * output noise of the preamp referred to a current drawn from CALB
   noise v(xcmp.pap, xcmp.pan) iinjb dec 20 1k 1meg 1

@@ -59,14 +59,12 @@ because a bias line near 0.85 V is only solved to about 9 uV.
 Driver size
 -----------
 
-The first driver used a two-phase local clock and clocked keepers, 32 transistors, and the 41 drivers
-held 70% of the devices of the whole circuit. The driver now uses one local clock inverter, weak
-always-on keepers and NOR output gates, 24 transistors. Its first NOR sizing crossed at 1.0 V,
-below the switches' turn-on, so the pull-ups were widened to 4 um and the pull-downs lengthened to
-0.6 um, which moved the crossing to 1.45 V.
-
-The 24-transistor driver first used keepers 1 um long. In one mismatch sample at tt, three MSB
-drivers and one LSB driver stuck with their slave node near 0.79 V, because the keeper held it
-against the master's inverter through the slave gate and the output inverter never flipped. The
-keepers are now 4 um long and the transmission gates 0.84 um wide, and 41 drivers with mismatch
-followed their data at tt and at ss_cold in every sample tried.
+The driver uses a two-phase local clock and clocked keepers, 32 transistors, and the 41 drivers
+hold 70% of the devices of the whole circuit. A 24-transistor version with one local clock
+inverter, always-on keepers and NOR output gates was tried to cut simulation time. With keepers
+1 um long, three MSB drivers and one LSB driver of one mismatch sample stuck with their slave node
+near 0.79 V, because the keeper held it against the master through the slave gate. With 4 um
+keepers the drivers switched, but the softly held slave node let the clock edges reach the switch
+gates, and the output glitched by 100 uV at every edge, which broke the 8 ns settling. A clocked
+slave keeper still left 90 uV glitches when the wider slave gate opened. The 32-transistor driver,
+whose glitches stay under 100 uV, was kept.
