@@ -5,7 +5,7 @@ BUILD := build
 RTL := rtl/cal_search.sv rtl/code_map.sv
 RUN_DIR := $(BUILD)/signoff/dac.sim.function/spec/function/tt_sample_1
 
-.PHONY: all build rtl synth run test pytest signoff logic-bench clean
+.PHONY: all build rtl synth run test pytest signoff logic-bench dead-cell clean
 
 all: build
 
@@ -38,6 +38,10 @@ run: build
 	$(PYTHON) benches/plot_staircase.py $(RUN_DIR) doc/staircase.png
 	@echo "map of sample 1: $$(cat $(RUN_DIR)/map.txt)"
 	@grep -h "agree_lsb" $(RUN_DIR)/command.log
+
+# reset recovery after a dead cell, at every corner; not part of CI
+dead-cell:
+	for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim signoff/dac.toml dead_cell --corner $$corner; done
 
 pytest:
 	$(PYTHON) -m pytest -q tests

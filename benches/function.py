@@ -375,14 +375,12 @@ def main():
     group_map = rtl_search(folder / "transcript.txt", result.group_map, folder / "rtl")
     pairs = measure.firm_pairs(result.transcript)
 
-    # passes 1b, 2 and 3 side by side on the same netlist
-    one_b = start_pass_one_b(folder / "pass1b", header, netlist, group_map)
-    two = start_pass_two(folder / "pass2", header, netlist, group_map)
-    three = start_pass_three(folder / "pass3", header, netlist, pairs)
-    idle, cells, lsb = finish_pass_one_b(folder / "pass1b", *one_b)
-    process, codes, windows = two
+    # passes 1b, 2 and 3 on the same netlist, one at a time because each takes 1.5 GB
+    idle, cells, lsb = finish_pass_one_b(folder / "pass1b", *start_pass_one_b(folder / "pass1b", header, netlist,
+                                                                            group_map))
+    process, codes, windows = start_pass_two(folder / "pass2", header, netlist, group_map)
     staircase = finish_pass_two(folder / "pass2", process, windows)
-    answers = finish_pass_three(folder / "pass3", *three)
+    answers = finish_pass_three(folder / "pass3", *start_pass_three(folder / "pass3", header, netlist, pairs))
 
     # model prediction from the pass 1b currents
     cell_currents = [cells.get(cell, 0.0) for cell in range(CELLS)]

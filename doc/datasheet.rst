@@ -71,8 +71,11 @@ B on CALA. A decision d reads "the CALA side is larger". A is greater on (1, 0),
 trims five, and folds the kept 31 four times. It takes 174 to 207 comparisons in the logic bench's
 trials.
 
-The comparator decides one pair in 1 us, with the times below counted from the moment CA and CB
-select the pair. PD stays low for the whole calibration.
+The comparator decides one pair in 750 ns, with the times below counted from the moment CA and CB
+select the pair. PD must fall at least 0.5 us before the first decision, because the mirror gate
+takes about 0.4 us to settle after power-up. A comparison takes two decisions, so a search of 174
+to 207 comparisons lasts 0.26 ms to 0.31 ms. The function bench holds reset for 400 ns and takes
+1 us a decision.
 
 .. list-table::
    :header-rows: 1
@@ -80,14 +83,14 @@ select the pair. PD stays low for the whole calibration.
    * - Time
      - Event
    * - 0
-     - CA and CB select the pair, CMPRST high holds the integrating node
-   * - 400 ns
+     - CA and CB select the pair, CMPRST rises and holds the integrating node, CHOP is low
+   * - 200 ns
      - CMPRST falls and the difference current starts to integrate
-   * - 525 ns to 775 ns
+   * - 325 ns to 575 ns
      - CHOP high swaps the two mirror devices for the middle half of the integration
-   * - 900 ns
+   * - 700 ns
      - CMPCLK rises, the StrongARM latch fires and the SR latch sets Q
-   * - 960 ns
-     - CMPCLK falls, Q holds until the next decision
+   * - 740 ns
+     - CMPCLK falls, Q holds until the next decision sets it
 
 RESULTS_SECTION

@@ -68,3 +68,61 @@ keepers the drivers switched, but the softly held slave node let the clock edges
 gates, and the output glitched by 100 uV at every edge, which broke the 8 ns settling. A clocked
 slave keeper still left 90 uV glitches when the wider slave gate opened. The 32-transistor driver,
 whose glitches stay under 100 uV, was kept.
+
+Current arrays and bias
+-----------------------
+
+LSB units of 1 um by 12 um ran near 0.5 V of overdrive and sat in triode, which gave a gain error of
+-1.2% and a spread of 0.7% between bits. Units of 2 um by 10 um at about 0.25 V of overdrive fixed
+both.
+
+A 1/2 diode for VBC left the MSB source device only 10 mV above saturation. A 0.7/2 diode raised the
+margin by about 0.1 V at every corner.
+
+The plain lvt replica mirror ran its output drain 0.2 V to 0.45 V away from its diode and gave a
+ratio error of -0.26% at tt and -0.5% at ss_cold. Wide-swing cascodes on both sides fixed the drain
+voltages. A cascode of W/L 256 then pushed the mirror units into triode at ff_hot, and cascodes of
+W/L 1000 with 160/11 units brought the ratio within 0.09% at every corner.
+
+A shared short cascode on LSB bit 0 had a different threshold from the wider ones and cost that
+bit 0.3%. Every LSB unit now has its own identical cascode.
+
+ngspice could not solve the wide-swing diode loops of the bias from a zero start at -40 C and fell
+back to gmin stepping at every operating point. A nodeset on the reference, the replica gate and
+IREP inside dac_bias brings each operating point down to about 19 iterations.
+
+Comparator
+----------
+
+A fixed cascode bias from a standard-threshold diode put the mirror cascodes in triode at ff and
+85 C with 64 uA, where the lvt gate drive is only 0.36 V, and the unit offset reached 340 nA. No
+fixed bias holds both 64 uA and 512 uA at that corner, so an nfet follower on CALA now drives the
+cascode gates about 0.78 V below CALA, and VBPC sets the follower's 8 uA sink.
+
+With 14 kohm loads and 10 um2 inputs the preamp gain was 4, which left 98 nA of unit offset from the
+latch. Loads of 28 kohm and lvt inputs of 20 um2 raise the gain to between 7 and 10.
+
+StrongARM kickback pulled the preamp outputs down by 0.38 V at the clock and flipped decisions near
+the threshold. A 0.2 pF MIM capacitor on each preamp output fixed it.
+
+A NAND set-reset latch loaded the StrongARM outputs unequally depending on its state, about 10 mV of
+latch offset. Equal inverters on both outputs and a symmetric NOR latch replaced it.
+
+In the ngspice control language ">" redirects output, so a comparison written with it wrote a file
+and corrupted the decoded answers. The decks use "gt".
+
+The headroom sweep fell back to gmin stepping at every point under signoff's compatibility mode. A
+slow transient ramp of the line ammeter replaced the sweep.
+
+Search logic
+------------
+
+Yosys's slang front end rejected a loop variable named cell, which is a reserved word of
+SystemVerilog configurations, so it was renamed.
+
+Writing the ranked order with a variable index added about 400 cells. Writing each entry through a
+comparison with its own index gave 3311 cells.
+
+In Icarus 13, $isunknown over a concatenation of known outputs returned 1, so the bench now tests
+each output on its own. $readmemh into a fixed array could not reject a garbled transcript line, so
+the bench reads the transcript line by line and the runner checks that every case ran.
