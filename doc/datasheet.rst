@@ -93,4 +93,110 @@ to 207 comparisons lasts 0.26 ms to 0.31 ms. The function bench holds reset for 
    * - 740 ns
      - CMPCLK falls, Q holds until the next decision sets it
 
-RESULTS_SECTION
+Results
+-------
+
+The figures below come from `signoff run signoff/dac.toml` as CI runs it, on the transistor
+schematics with junction areas and the estimated wire loads of dac_core. No block is drawn yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - full_scale (mA)
+     - 1.8432 to 2.2528
+     - 2.049
+     - 2.045
+     - 2.048
+   * - cmp_unit and cmp_group, 10 samples
+     - 1
+     - 1
+     - 1
+     - 1
+   * - cmp_noise_unit (nA), estimate from .noise
+     - 166.6
+     - 21.0
+     - 22.6
+     - 19.6
+   * - cmp_noise_group (nA), estimate from .noise
+     - 666.6
+     - 57.6
+     - 62.1
+     - 53.6
+   * - settle (ns), worst of -40 C and 85 C
+     - 8
+     - 1.38
+     - 1.67
+     - 1.22
+   * - power (mW)
+     - 10
+     - 6.39
+     - not run
+     - not run
+   * - agreement (LSB), 2 samples
+     - 0.25
+     - 0.082 and 0.102
+     - 0.079 and 0.104
+     - 0.084 and 0.054
+   * - cmp_pairs, 2 samples
+     - 0
+     - 0 and 0
+     - 0 and 0
+     - 1 and 0
+
+The comparator bench of the same run measured input offsets from -66 nA to 51 nA at one unit (30 nA
+rms) and from -78 nA to 47 nA at eight units (39 nA rms) over its 30 runs, against design targets of
+50 nA and 200 nA sigma. The one pair error at ff_hot is a tie on a pair 614 nA apart in the last
+decision of pass 3, whose cause is not found yet, and cmp_pairs stands in signoff/pending. The logic bench ran 303
+cases, 243 searches and 60 code maps of 64 codes, with no failure.
+
+Simulation cost
+---------------
+
+The wall time of each bench in that run, summed over its runs while up to eight runs shared eight
+cores, is given below. Each whole-circuit ngspice process takes about 1.5 GB, so the function bench
+runs its passes one after another.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Summed wall time
+     - Longest run
+   * - function
+     - 6
+     - 120.5 min
+     - 20.9 min
+   * - comparator
+     - 30
+     - 38.6 min
+     - 1.4 min
+   * - settle
+     - 6
+     - 21.7 min
+     - 3.7 min
+   * - power
+     - 1
+     - 3.4 min
+     - 3.4 min
+   * - full_scale
+     - 3
+     - 2.0 min
+     - 0.7 min
+   * - logic
+     - 1
+     - 0.8 min
+     - 0.8 min
+   * - comparator_noise
+     - 3
+     - 0.7 min
+     - 0.3 min
+
+The whole CI run, with the build, the tests and the planted logic fault, took about 31 minutes on
+eight cores.
+

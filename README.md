@@ -26,17 +26,40 @@ the converter.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the CI run of `signoff run signoff/dac.toml` on the transistor schematics, with
+junction areas and the estimated wire loads of spice/dac_core.spice, at the corners tt (1.8 V,
+27 C), ss_cold (1.71 V, -40 C) and ff_hot (1.89 V, 85 C). Rows with samples use the mismatch
+models with fixed seeds. The logic figures come from the Icarus bench of the same run.
 
-Figures marked schematic come from the transistor netlists with junction areas and the estimated
-wire loads of spice/dac_core.spice. No block is drawn yet, so no figure comes from an extracted
-layout, and the error model that gives INL, DNL and SFDR is not built yet. The open rows and parts
-are listed in signoff/pending with their reasons.
+| Row | Limit | Result | Where |
+|---|---|---|---|
+| full_scale | 1.8432 to 2.2528 mA | 2.045 to 2.049 mA | three corners, schematic |
+| cmp_unit, cmp_group | consistent in both orders | 1 in all 30 runs | three corners, 10 samples, schematic |
+| cmp_noise_unit | at most 166.6 nA | 19.6 to 22.6 nA | three corners, schematic, estimate from .noise |
+| cmp_noise_group | at most 666.6 nA | 53.6 to 62.1 nA | three corners, schematic, estimate from .noise |
+| settle | at most 8 ns | 1.19 to 1.67 ns | three corners at -40 C and 85 C, schematic |
+| power | at most 10 mW | 6.39 mW | tt, schematic |
+| function_tt | at most 0.25 LSB | 0.082 and 0.102 LSB | tt, 2 samples, schematic against the model |
+| agreement | at most 0.25 LSB | 0.054 to 0.104 LSB | three corners, 2 samples, schematic against the model |
+| cmp_pairs | 0 errors | 0 at tt and ss_cold, 1 at ff_hot sample 1 (open) | three corners, 2 samples, schematic |
+| logic_bench, logic_cases | 0 failures, at least 200 cases | 0 failures in 303 cases | RTL against the Python model |
+| inl, dnl, sfdr | 0.5 LSB, 0.5 LSB, 62 dBc | not built | the error model bench is pending |
+| reset, route, setup_slack, hold_slack | 0, 0, 0 ns, 0 ns | not built | the sequencer, top logic and flow are pending |
+
+![staircase](doc/staircase.png)
+
+The plot shows the 32-code staircase of tt sample 1 from `make run`, measured on the transistors in
+pass 2 of the function bench and predicted by the model from the pass 1b currents.
+
+No block is drawn yet, so no figure comes from an extracted layout, and the error model that gives
+INL, DNL and SFDR is not built yet. The open rows and parts are listed in signoff/pending with their
+reasons.
 
 ## Use
 
-Run the whole circuit at the typical corner on one mismatch sample, print the calibration map and
-the 32-code agreement, and write doc/staircase.png:
+Run the whole circuit at the typical corner, print the calibration map and the 32-code agreement,
+and write doc/staircase.png. `signoff sim` takes no single mismatch sample, so the row's two samples
+run and the first is printed and plotted:
 
     make run
 
