@@ -48,8 +48,9 @@ models with fixed seeds. The logic figures come from the Icarus bench of the sam
 
 ![staircase](doc/staircase.png)
 
-The plot shows the 32-code staircase of tt sample 1 from `make run`, measured on the transistors in
-pass 2 of the function bench and predicted by the model from the pass 1b currents.
+The plot shows the 32-code staircase of tt sample 1 from that CI run, measured on the transistors in
+pass 2 of the function bench and predicted by the model from the pass 1b currents. `make run`
+writes the same plot.
 
 No block is drawn yet, so no figure comes from an extracted layout, and the error model that gives
 INL, DNL and SFDR is not built yet. The open rows and parts are listed in signoff/pending with their
