@@ -1,4 +1,5 @@
 bias and current arrays, static currents and headroom
+.include ../spice/dac_core.spice
 .option reltol=1e-6 abstol=1e-14
 
 * supplies and loads
@@ -24,7 +25,7 @@ RREF avdd iref 10Meg
 VREP irep_bias irep 0
 
 * blocks
-Xbias iref irep_bias vbn vbc vbnl vbcl vbpc vtail avdd 0 dac_bias
+Xbias iref irep_bias vbn vbc vbnl vbcl vbpc vtail avdd avssm avssl avssb dac_bias
 Xmsb vbn vbc swp0 swp1 swp2 swp3 swp4 swp5 swp6 swp7 swp8 swp9 swp10 swp11 swp12 swp13 swp14 swp15
 + swp16 swp17 swp18 swp19 swp20 swp21 swp22 swp23 swp24 swp25 swp26 swp27 swp28 swp29 swp30 swp31
 + swp32 swp33 swp34 swp35 swn0 swn1 swn2 swn3 swn4 swn5 swn6 swn7 swn8 swn9 swn10 swn11 swn12 swn13
@@ -33,8 +34,9 @@ Xmsb vbn vbc swp0 swp1 swp2 swp3 swp4 swp5 swp6 swp7 swp8 swp9 swp10 swp11 swp12
 + ca14 ca15 ca16 ca17 ca18 ca19 ca20 ca21 ca22 ca23 ca24 ca25 ca26 ca27 ca28 ca29 ca30 ca31 ca32
 + ca33 ca34 ca35 cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7 cb8 cb9 cb10 cb11 cb12 cb13 cb14 cb15 cb16 cb17
 + cb18 cb19 cb20 cb21 cb22 cb23 cb24 cb25 cb26 cb27 cb28 cb29 cb30 cb31 cb32 cb33 cb34 cb35 outp
-+ outn cala calb irep avdd 0 dac_msb_array
-Xlsb vbnl vbcl swpl0 swpl1 swpl2 swpl3 swpl4 swnl0 swnl1 swnl2 swnl3 swnl4 outp outn 0 dac_lsb_array
++ outn cala calb irep avdd avssr0 avssr1 avssr2 avssr3 avssr4 avssr5 avssr6 avssm dac_msb_array
+Xground avssr0 avssr1 avssr2 avssr3 avssr4 avssr5 avssr6 avssm avssl avssb 0 dac_ground
+Xlsb vbnl vbcl swpl0 swpl1 swpl2 swpl3 swpl4 swnl0 swnl1 swnl2 swnl3 swnl4 outp outn avssl dac_lsb_array
 
 * switch gates at the fixed-map full scale, with cells 0 to 30 and every LSB bit on OUTP and the spares off
 VSP0 gsp0 0 {vdd}

@@ -1,4 +1,5 @@
 comparator consistency, offset and headroom
+.include ../spice/dac_core.spice
 
 * supplies
 VDD AVDD 0 {vdd}
@@ -9,8 +10,9 @@ IREF AVDD IREF 64u
 RREF AVDD IREF 10meg
 
 * blocks
-XBIAS IREF IREP VBN VBC VBNL VBCL VBPC VTAIL AVDD AVSS dac_bias
-XARRAY VBN VBC SWP0 SWP1 SWP2 SWP3 SWP4 SWP5 SWP6 SWP7 SWP8 SWP9 SWP10 SWP11 SWP12 SWP13 SWP14 SWP15 SWP16 SWP17 SWP18 SWP19 SWP20 SWP21 SWP22 SWP23 SWP24 SWP25 SWP26 SWP27 SWP28 SWP29 SWP30 SWP31 SWP32 SWP33 SWP34 SWP35 SWN0 SWN1 SWN2 SWN3 SWN4 SWN5 SWN6 SWN7 SWN8 SWN9 SWN10 SWN11 SWN12 SWN13 SWN14 SWN15 SWN16 SWN17 SWN18 SWN19 SWN20 SWN21 SWN22 SWN23 SWN24 SWN25 SWN26 SWN27 SWN28 SWN29 SWN30 SWN31 SWN32 SWN33 SWN34 SWN35 CA0 CA1 CA2 CA3 CA4 CA5 CA6 CA7 CA8 CA9 CA10 CA11 CA12 CA13 CA14 CA15 CA16 CA17 CA18 CA19 CA20 CA21 CA22 CA23 CA24 CA25 CA26 CA27 CA28 CA29 CA30 CA31 CA32 CA33 CA34 CA35 CB0 CB1 CB2 CB3 CB4 CB5 CB6 CB7 CB8 CB9 CB10 CB11 CB12 CB13 CB14 CB15 CB16 CB17 CB18 CB19 CB20 CB21 CB22 CB23 CB24 CB25 CB26 CB27 CB28 CB29 CB30 CB31 CB32 CB33 CB34 CB35 OUTP OUTN CALAA CALBA IREP AVDD AVSS dac_msb_array
+XBIAS IREF IREP VBN VBC VBNL VBCL VBPC VTAIL AVDD AVSSM AVSSL AVSSB dac_bias
+XARRAY VBN VBC SWP0 SWP1 SWP2 SWP3 SWP4 SWP5 SWP6 SWP7 SWP8 SWP9 SWP10 SWP11 SWP12 SWP13 SWP14 SWP15 SWP16 SWP17 SWP18 SWP19 SWP20 SWP21 SWP22 SWP23 SWP24 SWP25 SWP26 SWP27 SWP28 SWP29 SWP30 SWP31 SWP32 SWP33 SWP34 SWP35 SWN0 SWN1 SWN2 SWN3 SWN4 SWN5 SWN6 SWN7 SWN8 SWN9 SWN10 SWN11 SWN12 SWN13 SWN14 SWN15 SWN16 SWN17 SWN18 SWN19 SWN20 SWN21 SWN22 SWN23 SWN24 SWN25 SWN26 SWN27 SWN28 SWN29 SWN30 SWN31 SWN32 SWN33 SWN34 SWN35 CA0 CA1 CA2 CA3 CA4 CA5 CA6 CA7 CA8 CA9 CA10 CA11 CA12 CA13 CA14 CA15 CA16 CA17 CA18 CA19 CA20 CA21 CA22 CA23 CA24 CA25 CA26 CA27 CA28 CA29 CA30 CA31 CA32 CA33 CA34 CA35 CB0 CB1 CB2 CB3 CB4 CB5 CB6 CB7 CB8 CB9 CB10 CB11 CB12 CB13 CB14 CB15 CB16 CB17 CB18 CB19 CB20 CB21 CB22 CB23 CB24 CB25 CB26 CB27 CB28 CB29 CB30 CB31 CB32 CB33 CB34 CB35 OUTP OUTN CALAA CALBA IREP AVDD AVSSR0 AVSSR1 AVSSR2 AVSSR3 AVSSR4 AVSSR5 AVSSR6 AVSSM dac_msb_array
+XGROUND AVSSR0 AVSSR1 AVSSR2 AVSSR3 AVSSR4 AVSSR5 AVSSR6 AVSSM AVSSL AVSSB AVSS dac_ground
 XCMP CALA CALB CLK RST CHOP PD Q QB VBPC VTAIL AVDD AVSS dac_comparator
 
 * line ammeters

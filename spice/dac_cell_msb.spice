@@ -1,8 +1,10 @@
-.subckt dac_cell_msb VBN VBC SWP SWN CA CB OUTP OUTN CALA CALB AVSS
+.subckt dac_cell_msb VBN VBC SWP SWN CA CB OUTP OUTN CALA CALB AVSSR AVSS
 
 * unit source
+* The source sits on its row's ground rail and the body on the substrate tie, so the drawn
+* rows keep apart until the level above joins them.
 * 12 um2 at 0.25 V overdrive keeps the unit sigma below 1% at ss and -40 C
-XM1 S VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=9 l=1.35 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XM1 S VBN AVSSR AVSS sky130_fd_pr__nfet_01v8 w=9 l=1.35 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * cascode
 * W/L 16 holds its saturation voltage near 0.15 V

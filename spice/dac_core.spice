@@ -8,7 +8,7 @@
 + CMPRST CHOP PD Q QB OUTP OUTN AVDD AVSS DVDD DVSS
 
 * bias
-Xbias IREF IREP VBN_B VBC_B VBNL_B VBCL_B VBPC VTAIL AVDD AVSS_B dac_bias
+Xbias IREF IREP VBN_B VBC_B VBNL_B VBCL_B VBPC VTAIL AVDD AVSS_M AVSS_L AVSS_B dac_bias
 
 * bias lines across the array
 Rvbn_wire VBN_B VBN 50
@@ -29,15 +29,12 @@ Xmsb VBN VBC SWP0 SWP1 SWP2 SWP3 SWP4 SWP5 SWP6 SWP7 SWP8 SWP9 SWP10 SWP11 SWP12
 + CA15 CA16 CA17 CA18 CA19 CA20 CA21 CA22 CA23 CA24 CA25 CA26 CA27 CA28 CA29 CA30 CA31 CA32 CA33 CA34
 + CA35 CB0 CB1 CB2 CB3 CB4 CB5 CB6 CB7 CB8 CB9 CB10 CB11 CB12 CB13 CB14 CB15 CB16 CB17 CB18 CB19 CB20
 + CB21 CB22 CB23 CB24 CB25 CB26 CB27 CB28 CB29 CB30 CB31 CB32 CB33 CB34 CB35 OUTP_A OUTN_A CALA_A
-+ CALB_A IREP AVDD AVSS_M dac_msb_array
++ CALB_A IREP AVDD AVSSR0 AVSSR1 AVSSR2 AVSSR3 AVSSR4 AVSSR5 AVSSR6 AVSS_M dac_msb_array
 Xlsb VBNL VBCL LSWP0 LSWP1 LSWP2 LSWP3 LSWP4 LSWN0 LSWN1 LSWN2 LSWN3 LSWN4 OUTP_A OUTN_A AVSS_L
 + dac_lsb_array
 
 * ground buses
-* The array's ground carries up to 2 mA, so its share of the bus is kept apart from the bias ground.
-Ravss_msb AVSS_M AVSS 0.1
-Ravss_lsb AVSS_L AVSS 0.5
-Ravss_bias AVSS_B AVSS 1
+Xground AVSSR0 AVSSR1 AVSSR2 AVSSR3 AVSSR4 AVSSR5 AVSSR6 AVSS_M AVSS_L AVSS_B AVSS dac_ground
 
 * output and calibration lines
 Routp_wire OUTP_A OUTP 1
@@ -185,4 +182,24 @@ Clswn4 LSWN4 DVSS 10f
 
 * comparator
 Xcomparator CALA CALB CMPCLK CMPRST CHOP PD Q QB VBPC VTAIL AVDD AVSS dac_comparator
+.ends
+
+.subckt dac_ground AVSSR0 AVSSR1 AVSSR2 AVSSR3 AVSSR4 AVSSR5 AVSSR6 AVSSM AVSSL AVSSB AVSS
+
+* row rails to the array ground
+* Extraction gives capacitance only, so the resistance of each drawn row rail, seen from its
+* cells, stays here as one resistor a grid row.
+Rrow0 AVSSR0 AVSSM 0.1
+Rrow1 AVSSR1 AVSSM 0.1
+Rrow2 AVSSR2 AVSSM 0.1
+Rrow3 AVSSR3 AVSSM 0.1
+Rrow4 AVSSR4 AVSSM 0.1
+Rrow5 AVSSR5 AVSSM 0.1
+Rrow6 AVSSR6 AVSSM 0.1
+
+* block grounds to the pad
+* The array's ground carries up to 2 mA, so its share of the bus is kept apart from the bias ground.
+Rmsb AVSSM AVSS 0.1
+Rlsb AVSSL AVSS 0.5
+Rbias AVSSB AVSS 1
 .ends
