@@ -293,10 +293,25 @@ let vbnl_op = {$run}.v(vbnl)
 let irep_limit = 0.999*{$run}.i(vrep)
 let low = 0
 let high = {$run}.v(irep_bias)
+let rail_top = {$run}.v(avssr0)
+let rail_bottom = rail_top
+foreach r 1 2 3 4 5 6
+  let rail = {$run}.v(avssr$r)
+  if rail > rail_top
+    let rail_top = rail
+  end
+  if rail < rail_bottom
+    let rail_bottom = rail
+  end
+end
+let rail_spread = 1e6*(rail_top - rail_bottom)
 destroy $run
 echo "ifs_static_ma = $&ifs"
 echo "vbn_v = $&vbn_op"
 echo "vbnl_v = $&vbnl_op"
+
+* spread of the row grounds at full scale
+echo "row_ground_spread_uv = $&rail_spread"
 
 * replica margin
 * The series source lowers the replica drains, and a bisection finds the step that costs 0.1% of their current.

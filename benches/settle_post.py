@@ -11,6 +11,8 @@ from benches import measure  # noqa: E402
 BAND = 100e-6
 FINAL_START = 28e-9
 FINAL_STOP = 38e-9
+INITIAL_START = -6e-9
+INITIAL_STOP = -1e-9
 
 
 def crossings(time, signal, level, direction):
@@ -51,6 +53,18 @@ def settle_times(time, differential, clock, data, level):
     return times
 
 
+# area between the output and an ideal step at the latch edge
+def glitch_impulse(time, value, edge):
+    initial = measure.window_average(time, value, edge + INITIAL_START, edge + INITIAL_STOP)
+    final = measure.window_average(time, value, edge + FINAL_START, edge + FINAL_STOP)
+    start = edge + INITIAL_STOP
+    stop = edge + FINAL_START
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    ideal = np.where(grid < edge, initial, final)
+    return float(np.trapezoid(np.interp(grid, time, value) - ideal, grid))
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     level = 0.5 * float(os.environ.get("SIGNOFF_VDD", "1.8"))
@@ -59,7 +73,9 @@ def main():
     worst = max(settle for _, _, settle in times)
     if not np.isfinite(worst):
         raise measure.MeasurementError("the output never settles inside the hold time")
+    impulses = [glitch_impulse(data[:, 0], data[:, 1], edge) for edge, _, _ in times]
     print(f"t_settle_ns = {worst * 1e9:.4f}")
+    print(f"glitch_pvs = {max(abs(impulse) for impulse in impulses) * 1e12:.4f}")
 
 
 if __name__ == "__main__":
