@@ -43,6 +43,13 @@ run: build
 dead-cell:
 	for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim signoff/dac.toml dead_cell --corner $$corner; done
 
+# the MSB array's GDS, drawn by Magic in batch
+.PHONY: layout
+layout:
+	rm -f $(BUILD)/layout/dac_msb_array.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/dac_msb_array.tcl < /dev/null
+	test -s $(BUILD)/layout/dac_msb_array.gds
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
