@@ -1,5 +1,7 @@
 set cell_width 12.0
-set cell_height 14.8
+set cell_bottom -5.0
+set cell_top 9.8
+set cell_height [expr {$cell_top - $cell_bottom}]
 set strap_pitch 2.0
 set strap_width 1.2
 
@@ -92,10 +94,8 @@ foreach {name kind} {source dev_source cascode dev_cascode swp dev_switch swn de
 rect m1 [expr {[right source] - 0.115}] -0.2 [expr {[left cascode] + 0.115}] 0.2
 
 # common node of the switches on m2
-set common {}
-lappend common [right cascode] [left swp] [left swn] [left cala] [left calb]
 rect m2 [expr {[right cascode] - 0.16}] -0.16 [expr {[left calb] + 0.16}] 0.16
-foreach x $common { via1 $x 0 }
+foreach x [list [right cascode] [left swp] [left swn] [left cala] [left calb]] { via1 $x 0 }
 
 # gate risers
 foreach {name top} {source 7.5 cascode 7.5 swp 8.3 swn 8.3 cala 8.3 calb 8.3} {
@@ -191,8 +191,8 @@ set rows [llength $grid]
 set columns [llength [lindex $grid 0]]
 set grid_left [expr {-$cell_width}]
 set grid_right [expr {($columns + 1) * $cell_width}]
-set bottom [expr {-$cell_height - 5.0}]
-set top [expr {$rows * $cell_height + 9.8}]
+set bottom [expr {-$cell_height + $cell_bottom}]
+set top [expr {$rows * $cell_height + $cell_top}]
 set outer [expr {[llength $strap_nets] * $strap_pitch + 0.6}]
 set west [expr {$grid_left - $outer}]
 set east [expr {$grid_right + $outer}]
