@@ -9,7 +9,7 @@ RUN_DIR := $(BUILD)/signoff/dac.sim.function/spec/function/tt_sample_1
 
 all: build
 
-build: rtl synth
+build: rtl synth layout
 
 # compiled benches and the cosimulation view of code_map
 rtl: $(BUILD)/rtl/cal_search_tb.vvp $(BUILD)/rtl/code_map_cosim.vvp

@@ -10,11 +10,10 @@
 * bias
 Xbias IREF IREP VBN_B VBC_B VBNL_B VBCL_B VBPC VTAIL AVDD AVSS_M AVSS_L AVSS_B dac_bias
 
-* bias lines across the array
+* bias lines to the arrays
+* The drawn MSB array's extraction carries the capacitance of VBN and VBC inside it.
 Rvbn_wire VBN_B VBN 50
-Cvbn_wire VBN AVSS 200f
 Rvbc_wire VBC_B VBC 50
-Cvbc_wire VBC AVSS 200f
 Rvbnl_wire VBNL_B VBNL 50
 Cvbnl_wire VBNL AVSS 200f
 Rvbcl_wire VBCL_B VBCL 50
@@ -37,8 +36,10 @@ Xlsb VBNL VBCL LSWP0 LSWP1 LSWP2 LSWP3 LSWP4 LSWN0 LSWN1 LSWN2 LSWN3 LSWN4 OUTP_
 Xground AVSSR0 AVSSR1 AVSSR2 AVSSR3 AVSSR4 AVSSR5 AVSSR6 AVSS_M AVSS_L AVSS_B AVSS dac_ground
 
 * output and calibration lines
-Routp_wire OUTP_A OUTP 1
-Routn_wire OUTN_A OUTN 1
+* The 2.5 ohm hold the 1.3 ohm that the array's drawn output tracks present at full scale, which
+* its capacitance-only extraction leaves out, and the route to the pads.
+Routp_wire OUTP_A OUTP 2.5
+Routn_wire OUTN_A OUTN 2.5
 Coutp_wire OUTP_A AVSS 300f
 Coutn_wire OUTN_A AVSS 300f
 Rcala_wire CALA_A CALA 5
@@ -187,15 +188,16 @@ Xcomparator CALA CALB CMPCLK CMPRST CHOP PD Q QB VBPC VTAIL AVDD AVSS dac_compar
 .subckt dac_ground AVSSR0 AVSSR1 AVSSR2 AVSSR3 AVSSR4 AVSSR5 AVSSR6 AVSSM AVSSL AVSSB AVSS
 
 * row rails to the array ground
-* Extraction gives capacitance only, so the resistance of each drawn row rail, seen from its
-* cells, stays here as one resistor a grid row.
-Rrow0 AVSSR0 AVSSM 0.1
-Rrow1 AVSSR1 AVSSM 0.1
-Rrow2 AVSSR2 AVSSM 0.1
-Rrow3 AVSSR3 AVSSM 0.1
-Rrow4 AVSSR4 AVSSM 0.1
-Rrow5 AVSSR5 AVSSM 0.1
-Rrow6 AVSSR6 AVSSM 0.1
+* Extraction gives capacitance only, so each drawn row rail stays here as one resistor a grid row,
+* its mean source resistance seen from the row's cells with both ends fed. Rows 0 and 6 hold six
+* cells on the same rail, which raises the share of their via stacks.
+Rrow0 AVSSR0 AVSSM 0.356
+Rrow1 AVSSR1 AVSSM 0.282
+Rrow2 AVSSR2 AVSSM 0.282
+Rrow3 AVSSR3 AVSSM 0.282
+Rrow4 AVSSR4 AVSSM 0.282
+Rrow5 AVSSR5 AVSSM 0.282
+Rrow6 AVSSR6 AVSSM 0.356
 
 * block grounds to the pad
 * The array's ground carries up to 2 mA, so its share of the bus is kept apart from the bias ground.
