@@ -53,8 +53,15 @@ layout:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration runs, and the first failure decides the exit status
+CONFIGURATIONS := $(sort $(wildcard signoff/*.toml))
+CONFIGURATIONS := $(filter-out %.limits.toml,$(CONFIGURATIONS))
+
 signoff:
-	$(SIGNOFF) run signoff/dac.toml; status=$$?; \
+	status=0; \
+	for configuration in $(CONFIGURATIONS); do \
+	  $(SIGNOFF) run $$configuration || status=1; \
+	done; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 

@@ -59,15 +59,49 @@ because a bias line near 0.85 V is only solved to about 9 uV.
 Driver size
 -----------
 
-The driver uses a two-phase local clock and clocked keepers, 32 transistors, and the 41 drivers
-hold 70% of the devices of the whole circuit. A 24-transistor version with one local clock
-inverter, always-on keepers and NOR output gates was tried to cut simulation time. With keepers
-1 um long, three MSB drivers and one LSB driver of one mismatch sample stuck with their slave node
-near 0.79 V, because the keeper held it against the master through the slave gate. With 4 um
-keepers the drivers switched, but the softly held slave node let the clock edges reach the switch
-gates, and the output glitched by 100 uV at every edge, which broke the 8 ns settling. A clocked
-slave keeper still left 90 uV glitches when the wider slave gate opened. The 32-transistor driver,
-whose glitches stay under 100 uV, was kept.
+The driver uses a two-phase local clock and clocked master keepers, and the 41 drivers hold most of
+the devices of the whole circuit. A 24-transistor version with one local clock inverter, always-on
+keepers and NOR output gates was tried to cut simulation time. With keepers 1 um long, three MSB
+drivers and one LSB driver of one mismatch sample stuck with their slave node near 0.79 V, because
+the keeper held it against the master through the slave gate. With 4 um keepers the drivers
+switched, but the softly held slave node let the clock edges reach the switch gates, and the output
+glitched by 100 uV at every edge, which broke the 8 ns settling. A clocked slave keeper still left
+90 uV glitches when the wider slave gate opened, so the clocked 32-transistor driver was kept.
+
+Mid-scale carry glitch
+----------------------
+
+The 32-transistor driver fed its two switch paths from the slave node S1 and from its inverter Q,
+one gate apart. An incoming cell therefore reached OUTP about 40 ps before an outgoing cell left it,
+and the 511 to 512 step glitched by -165 LSB peak and -8.3 pV s at tt (-124 to -331 LSB and -5.5 to
+-15.5 pV s over the three corners). The slave now has two equal transmission gates, one for each
+path, held by a weak cross-coupled pair, so S1 and SQ change together.
+
+Both slave gates were first driven from the master node M2 and from its inverter. Pulling S1 through
+its gate loaded M2, which moved the input of the other path's inverter, and at -40 C the outgoing
+cells still handed over their current 25 ps after the incoming ones (2.7 pV s). Each slave gate now
+has an inverter of its own, and the skew of a two-cell deck fell to about 1 ps. The 36-transistor
+driver brought the glitch at tt to 0.22 pV s at -40 C and 0.24 pV s at 85 C.
+
+Drawn MSB array
+---------------
+
+The array is drawn as 52 cells of 12.0 um by 14.8 um on the 8 by 7 grid, inside a ring of 38 dummy
+cells, 157.2 um by 133.2 um in all. The device generators draw each transistor kind once, without a
+guard ring. Every cell has a p-tap on AVSS, the substrate net, and no tap on its row rail, because
+the extraction joins every net that taps the substrate.
+
+Each row rail is a met4 stripe 9 um wide across the array, fed at both ends, with two via stacks
+down to each source. With 64 uA in every cell the rail drop stays between 45 uV and 73 uV in the
+rows of eight cells and between 46 uV and 61 uV in the rows of six, and the stacks add 82 uV to every
+source alike. The worst source difference between two cells at full current is 28 uV, against the
+0.5 mV allowed, and a cell ranked alone sits at most 60 uV away from its row in operation. The mean
+source resistance seen from each row, 0.356 ohm for rows 0 and 6 and 0.282 ohm for the others, is
+the row resistor of dac_ground, because the extraction holds capacitance only.
+
+The output and calibration tracks inside the array are met2 0.32 um wide with met3 straps, about
+1.3 ohm seen by OUTP at full scale and under 3 ohm on CALA at eight units. dac_core's line resistors
+hold these values together with the route beyond the array.
 
 Current arrays and bias
 -----------------------
@@ -90,6 +124,13 @@ bit 0.3%. Every LSB unit now has its own identical cascode.
 ngspice could not solve the wide-swing diode loops of the bias from a zero start at -40 C and fell
 back to gmin stepping at every operating point. A nodeset on the reference, the replica gate and
 IREP inside dac_bias brings each operating point down to about 19 iterations.
+
+The LSB diode and the unit replica XMR1 first sat on the bias ground, which carries about 212 uA
+through 1 ohm, while the LSB units and the MSB cells sat on their own grounds. That is about -0.15%
+of LSB gain error, and 0.8% for each millivolt between the grounds, which a bias bench with every
+ground on node 0 could not see. dac_bias now takes the MSB and LSB array grounds on the sense pins
+AVSSM and AVSSL, which carry no other current, and the bias bench uses dac_core's ground network.
+Its LSB gain error is -0.016% at tt, -0.095% at ss_cold and +0.082% at ff_hot.
 
 Comparator
 ----------
