@@ -1,4 +1,5 @@
 import os
+import resource
 import shutil
 import subprocess
 import sys
@@ -17,23 +18,40 @@ from rtl_search import rtl_search  # noqa: E402
 
 CELLS = 36
 LSB_BITS = 5
+ALL_CELLS = (1 << CELLS) - 1
+
 # The clock pulses once for each code, because the passes read static currents; the settle
-# and power decks run the converter at 100 MHz.
-CLOCK_PERIOD = 30e-9
+# and power decks run the converter at 100 MHz. The drivers take D while the clock is high and
+# move their switches on its falling edge.
 CLOCK_DELAY = 2.5e-9
+CLOCK_HIGH = 15e-9
+EDGE = 100e-12
 
-# The first state is clocked in at once and the clock then rests for 2.5 us, because the bias
-# filters need about 13 time constants to settle to 10 ppm.
+# Every reading keeps clear of the latch edges, because an edge inside a reading lets the
+# solver's step around it, not the circuit, set the value.
+EDGE_GUARD = 5e-9
+READ_GUARD = 6e-9
+
+# Each pass starts from an operating point already in its first state, because the logic sources
+# hold that state from time zero, and the first state is clocked in at once. A code held from the
+# load at full scale moved by 360 nA between 30 ns and 3 us and by no more than the solver's
+# scatter of about 100 nA after 300 ns, so the first reading waits 0.5 us.
 LOAD_AT = 1e-9
-FIRST_STEP = 2.5e-6
+FIRST_STEP = 0.5e-6
 
-# Pass 1 only feeds the search, so it reads each cell after 30 ns at a looser tolerance. Passes 1b
-# and 2 hold each code for 200 ns and average its last 50 ns, because the cells recover from a
-# switching step with a tail of about 50 ns, and they tighten reltol to 3e-6, because at 1e-5 the
-# bias lines are solved only to about 9 uV and a reading scatters by about 100 ppm.
-SEARCH_TIMING = dict(step=30e-9, window=10e-9, reltol=1e-4)
-LINEARITY_TIMING = dict(step=200e-9, window=50e-9, reltol=3e-6)
-DECISION_TIMING = dict(step=30e-9, window=10e-9, reltol=1e-4)
+# Pass 1 only feeds the search, so it reads each cell 20 ns to 30 ns after its step at a looser
+# tolerance. Passes 1b and 2 average 50 ns of each code at reltol 3e-6, because at 1e-5 the bias
+# lines are solved only to about 9 uV and a reading scatters by about 100 ppm. A step of one or
+# two cells, as in pass 1b, settled within the scatter of 3 nA in 30 ns, so pass 1b reads 40 ns to
+# 90 ns after the step; a staircase step that moves up to 31 cells left a tail of about 150 ppm
+# that decays over some 200 ns, so pass 2 reads 150 ns to 200 ns after it.
+SEARCH_TIMING = dict(hold=51e-9, window=10e-9, reltol=1e-4)
+CELL_TIMING = dict(hold=111e-9, window=50e-9, reltol=3e-6)
+STAIRCASE_TIMING = dict(hold=221e-9, window=50e-9, reltol=3e-6)
+
+# Pass 3 reads differences of a few hundred nA out of 64 uA to 512 uA, which reltol 1e-4 put
+# 14 nA to 30 nA away from the value at 3e-6 and 1e-5 within 5 nA.
+DECISION_TIMING = dict(reltol=1e-5)
 
 # comparator decision timing from the start of a decision; reset covers the mirror's recovery
 # from the previous pair, and CHOP swaps the mirror for the middle half of the integration
@@ -45,14 +63,18 @@ LATCH_AT = RESET_END + 500e-9
 READ_AT = LATCH_AT + 30e-9
 LATCH_END = LATCH_AT + 60e-9
 
-STIMULUS_BITS = (
-    [f"map{bit}" for bit in reversed(range(3 * CELLS))]
-    + [f"code{bit}" for bit in reversed(range(10))]
-    + [f"ca{cell}" for cell in reversed(range(CELLS))]
+# the calibration lines are read over the last 100 ns of the reset, where CALA and CALB are joined
+LINE_WINDOW = 100e-9
+
+# While the comparator decides, every cell is enabled with D low and conducts into OUTN, as in
+# operation, and only the cells under comparison leave it for CALA or CALB.
+RANKING_MAP = [model_search.G16] * CELLS
+
+PIN_BITS = (
+    [f"ca{cell}" for cell in reversed(range(CELLS))]
     + [f"cb{cell}" for cell in reversed(range(CELLS))]
     + ["cken", "cmpclk", "cmprst", "chop", "pd"]
 )
-PIN_BITS = STIMULUS_BITS[3 * CELLS + 10:]
 LOGIC_OUTPUTS = (
     [f"lsb{bit}" for bit in reversed(range(LSB_BITS))]
     + [f"en{cell}" for cell in reversed(range(CELLS))]
@@ -68,12 +90,26 @@ def bus(name, count):
     return " ".join(f"{name}{index}" for index in range(count))
 
 
-def clock_source(rising_edges, vdd):
-    points = [(0.0, 0.0)]
+# Times go out at twelve digits and must still rise strictly once read back, because ngspice
+# only warns about a PWL time that does not increase and then drops the edge.
+def time_text(times):
+    texts = [f"{time:.12e}" for time in times]
+    values = [float(text) for text in texts]
+    if any(later <= earlier for earlier, later in zip(values, values[1:])):
+        raise BenchError("PWL times do not strictly increase")
+    return texts
+
+
+def pwl(points, scale=1.0):
+    texts = time_text([time for time, _ in points])
+    return "pwl(" + " ".join(f"{text} {level * scale:g}" for text, (_, level) in zip(texts, points)) + ")"
+
+
+def clock_points(rising_edges):
+    points = [(0.0, 0)]
     for edge in rising_edges:
-        points += [(edge, 0.0), (edge + 100e-12, vdd),
-                   (edge + CLOCK_PERIOD / 2, vdd), (edge + CLOCK_PERIOD / 2 + 100e-12, 0.0)]
-    return "VCLK clk_source 0 pwl(" + " ".join(f"{time:.5e} {level:g}" for time, level in points) + ")"
+        points += [(edge, 0), (edge + EDGE, 1), (edge + CLOCK_HIGH, 1), (edge + CLOCK_HIGH + EDGE, 0)]
+    return points
 
 
 def circuit(rising_edges, vdd):
@@ -85,7 +121,7 @@ def circuit(rising_edges, vdd):
         "RIREF iref avdd 10meg",
         "",
         "* clock pin through the source impedance",
-        clock_source(rising_edges, vdd),
+        "VCLK clk_source 0 " + pwl(clock_points(rising_edges), vdd),
         "RCLK clk_source clk 50",
         "",
         "* output loads, with ammeters on the supply side",
@@ -109,58 +145,130 @@ def circuit(rising_edges, vdd):
     ] + [f"R_{name} b_{name} {name} 500" for name in LOGIC_OUTPUTS + PIN_BITS]) + "\n"
 
 
-def cosimulated_logic():
-    return "\n".join([
-        "* digital stimulus",
-        '.model stimulus_source d_source(input_file="stimulus.txt")',
-        "Astimulus [" + " ".join(f"s_{name}" for name in STIMULUS_BITS) + "] stimulus_source",
-        "",
-        "* code_map in Icarus, launched on the rising clock edge",
-        ".model clock_sense adc_bridge(in_low=0.6 in_high=1.2 rise_delay=10p fall_delay=10p)",
-        '.model code_map_model d_cosim simulation="ivlng" sim_args=["code_map_cosim.vvp"]',
-        "Aclock_sense [clk] [s_clk] clock_sense",
-        "Acode_map [s_clk " + " ".join(f"s_{name}" for name in STIMULUS_BITS[3 * CELLS:3 * CELLS + 10])
-        + " " + " ".join(f"s_{name}" for name in STIMULUS_BITS[:3 * CELLS]) + "] ["
-        + " ".join(f"s_{name}" for name in LOGIC_OUTPUTS) + "] code_map_model",
-        "",
-        "* logic outputs with real edges",
-        ".model logic_pin dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)",
-        "Alogic_pins [" + " ".join(f"s_{name}" for name in LOGIC_OUTPUTS + PIN_BITS) + "] ["
-        + " ".join(f"b_{name}" for name in LOGIC_OUTPUTS + PIN_BITS) + "] logic_pin",
-    ]) + "\n"
-
-
-# Passes that only read static levels take code_map's outputs from the model as PWL sources,
-# because any XSPICE device makes ngspice lower trtol to 1 and doubles the cost of each edge.
-def modelled_logic(events, vdd):
-    levels = {name: [] for name in LOGIC_OUTPUTS + PIN_BITS}
+# code_map's registered outputs after each rising clock edge, as the model gives them
+def model_registers(events):
     edges = rising_edges(events)
-    for time, values in events:
-        for name in PIN_BITS:
-            levels[name].append((time, values.get(name, 0)))
-
-        # code_map's registers move only on a clock edge
+    registers = {}
+    for time, state in events:
         later = [edge for edge in edges if edge > time]
-        if not later:
+        if later and "group_map" in state:
+            registers[later[0]] = code_map_outputs(state["group_map"], state["code"])
+    return sorted(registers.items())
+
+
+REPLAY_BENCH = """`timescale 1ps/1ps
+module code_map_replay;
+  logic clk = 1'b0;
+  logic [9:0] code = 10'd0;
+  logic [107:0] group_map = 108'd0;
+  logic [35:0] d;
+  logic [35:0] en;
+  logic [4:0] lsb;
+
+  code_map core (.clk(clk), .code(code), .group_map(group_map), .d(d), .en(en), .lsb(lsb));
+
+  always @(posedge clk) $strobe("outputs %0t %h %h %h", $time, d, en, lsb);
+
+  initial begin
+{steps}
+    #1 $finish;
+  end
+endmodule
+"""
+
+
+def picoseconds(time):
+    count = round(time * 1e12)
+    if abs(count - time * 1e12) > 1e-3:
+        raise BenchError(f"the time {time!r} s lies off the picosecond grid of the code_map replay")
+    return count
+
+
+# code_map's registered outputs after each rising clock edge, from the RTL run in Icarus on the
+# pass's own inputs and clock edges
+def replay_code_map(folder, events):
+    timed = [(time, f"group_map = 108'h{model_search.map_word(state['group_map']):027x}; code = 10'd{state['code']};")
+             for time, state in events if "group_map" in state]
+    edges = rising_edges(events)
+    timed += [(edge, "clk = 1'b1;") for edge in edges] + [(edge + CLOCK_HIGH, "clk = 1'b0;") for edge in edges]
+    steps = []
+    now = 0
+    for time, statement in sorted(timed, key=lambda item: item[0]):
+        moment = picoseconds(time)
+        steps.append(f"    #{moment - now} {statement}")
+        now = moment
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "code_map_replay.sv").write_text(REPLAY_BENCH.replace("{steps}", "\n".join(steps)))
+
+    # compile and run
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} is missing")
+    compiled = subprocess.run(["iverilog", "-g2012", "-s", "code_map_replay", "-o", "code_map_replay.vvp",
+                               str(ROOT / "rtl" / "code_map.sv"), "code_map_replay.sv"],
+                              cwd=folder, capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise BenchError(f"the code_map replay does not compile:\n{compiled.stderr}")
+    run = subprocess.run(["vvp", "-n", "code_map_replay.vvp"], cwd=folder, capture_output=True, text=True)
+    if run.returncode != 0:
+        raise BenchError(f"the code_map replay stopped with code {run.returncode}:\n{run.stderr}")
+
+    # one line of outputs for each rising edge
+    registers = []
+    for line in run.stdout.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != "outputs":
             continue
-        data, enable, lsb = code_map_outputs(values["group_map"], values["code"])
-        launch = later[0] + 10e-12
-        outputs = {f"d{cell}": (data >> cell) & 1 for cell in range(CELLS)}
-        outputs.update({f"en{cell}": (enable >> cell) & 1 for cell in range(CELLS)})
-        outputs.update({f"lsb{bit}": (lsb >> bit) & 1 for bit in range(LSB_BITS)})
-        for name, level in outputs.items():
-            levels[name].append((launch, level))
+        try:
+            moment, data, enable, lsb = int(fields[1]), int(fields[2], 16), int(fields[3], 16), int(fields[4], 16)
+        except (IndexError, ValueError):
+            raise BenchError(f"the code_map replay printed an unknown or garbled output: {line}") from None
+        registers.append((moment * 1e-12, (data, enable, lsb)))
+    if [picoseconds(edge) for edge in edges] != [picoseconds(edge) for edge, _ in registers]:
+        raise BenchError(f"the code_map replay printed {len(registers)} outputs for {len(edges)} clock edges")
+    return registers
+
+
+# Level changes of every logic pin. code_map's registers move on the rising clock edge's own PWL
+# corners, because each further corner restarts the solver at a picosecond step and costs about
+# eight points an edge at reltol 3e-6. An enable mask drives EN past the registers while the
+# clock rests.
+def logic_changes(events, registers):
+    changes = {name: [] for name in LOGIC_OUTPUTS + PIN_BITS}
+    for time, state in events:
+        for name in PIN_BITS:
+            changes[name].append((time, state.get(name, 0)))
+
+        # enables during a decision
+        if "enable" in state:
+            for cell in range(CELLS):
+                changes[f"en{cell}"].append((time, (state["enable"] >> cell) & 1))
+
+    # code_map's registers
+    for edge, (data, enable, lsb) in registers:
+        for cell in range(CELLS):
+            changes[f"d{cell}"].append((edge, (data >> cell) & 1))
+            changes[f"en{cell}"].append((edge, (enable >> cell) & 1))
+        for bit in range(LSB_BITS):
+            changes[f"lsb{bit}"].append((edge, (lsb >> bit) & 1))
+    return {name: sorted(values, key=lambda change: change[0]) for name, values in changes.items()}
+
+
+# The passes take code_map's outputs as PWL sources, because any XSPICE device makes ngspice
+# lower trtol to 1 and doubles the cost of each edge.
+def logic_sources(events, registers, vdd):
     lines = []
-    for name, changes in levels.items():
+    for name, changes in logic_changes(events, registers).items():
+        if not changes:
+            raise BenchError(f"no event sets the logic pin {name}")
         points = [(0.0, changes[0][1])]
         for time, level in changes[1:]:
             if level != points[-1][1]:
-                points += [(time, points[-1][1]), (time + 100e-12, level)]
+                points += [(time, points[-1][1]), (time + EDGE, level)]
         if len(points) == 1:
             lines.append(f"V_{name} b_{name} 0 {points[0][1] * vdd:g}")
         else:
-            pairs = " ".join(f"{time:.4e} {level * vdd:g}" for time, level in points)
-            lines.append(f"V_{name} b_{name} 0 pwl({pairs})")
+            lines.append(f"V_{name} b_{name} 0 " + pwl(points, vdd))
     return "\n".join(lines) + "\n"
 
 
@@ -175,7 +283,7 @@ def deck(header, netlist, stop, saves, reltol):
         f".options reltol={reltol:g} abstol=1e-12 vntol=1e-6 chgtol=1e-12 klu bypass=1",
         ".control",
         "save " + " ".join(saves),
-        f"tran 1n {stop:.6g} 0 4n",
+        f"tran 1n {stop:.12e} 0 4n",
         "wrdata record.txt " + " ".join(saves),
         "rusage all",
         ".endc",
@@ -184,35 +292,20 @@ def deck(header, netlist, stop, saves, reltol):
     ])
 
 
-def state_bits(state):
-    bits = {name: state.get(name, 0) for name in PIN_BITS}
-    word = model_search.map_word(state["group_map"])
-    bits.update({f"map{bit}": (word >> bit) & 1 for bit in range(3 * CELLS)})
-    bits.update({f"code{bit}": (state["code"] >> bit) & 1 for bit in range(10)})
-    return bits
-
-
-def write_stimulus(path, events):
-    rows = [(0.0, {name: 0 for name in STIMULUS_BITS})] + [(time, state_bits(state)) for time, state in events]
-    lines = [f"{time:.6e} " + " ".join("1s" if bits[name] else "0s" for name in STIMULUS_BITS)
-             for time, bits in rows]
-    Path(path).write_text("\n".join(lines) + "\n")
-
-
 def conversion(group_map, code):
     return {"group_map": group_map, "code": code, "cken": 1, "pd": 1, "cmprst": 1}
 
 
-# each reading ends just before the clock edge that captures the next code
+# Each code is clocked in one hold after the one before, and its reading ends a guard before the
+# rising edge that takes the next code, so no edge falls inside a reading.
 def conversion_steps(steps, timing):
-    step = timing["step"]
-    end = step + CLOCK_DELAY + CLOCK_PERIOD / 2 - 0.2e-9
+    hold = timing["hold"]
     events = [(LOAD_AT, conversion(*steps[0]))]
-    events += [(FIRST_STEP + index * step, conversion(group_map, code))
+    events += [(FIRST_STEP + index * hold, conversion(group_map, code))
                for index, (group_map, code) in enumerate(steps)]
-    windows = [(FIRST_STEP + index * step + end - timing["window"], FIRST_STEP + index * step + end)
-               for index in range(len(steps))]
-    return events, windows, FIRST_STEP + len(steps) * step + end
+    ends = [FIRST_STEP + (index + 1) * hold + CLOCK_DELAY - READ_GUARD for index in range(len(steps))]
+    windows = [(end - timing["window"], end) for end in ends]
+    return events, windows, ends[-1] + 1e-9
 
 
 # one clock pulse for each conversion event, none while the comparator decides
@@ -220,16 +313,25 @@ def rising_edges(events):
     return sorted({time + CLOCK_DELAY for time, state in events if state.get("cken")})
 
 
-def prepare_pass(folder, header, netlist, events, stop, saves, timing, cosimulated):
+def latch_edges(events):
+    edges = [edge for rising in rising_edges(events) for edge in (rising, rising + CLOCK_HIGH)]
+    levels = [(time, state.get("cmpclk", 0)) for time, state in events]
+    edges += [time for (_, before), (time, after) in zip(levels, levels[1:]) if after != before]
+    return sorted(edges)
+
+
+# The passes run without a warning at every corner, so any line that warns or reports an error
+# fails its pass.
+def warning_lines(text):
+    return [line for line in text.splitlines() if "warning" in line.lower() or "error" in line.lower()]
+
+
+def prepare_pass(folder, header, netlist, events, stop, saves, timing, registers):
     vdd = float(os.environ["SIGNOFF_VDD"])
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / "record.txt").unlink(missing_ok=True)
     (folder / "circuit.sp").write_text(circuit(rising_edges(events), vdd))
-    if cosimulated:
-        shutil.copyfile(folder.parent / "code_map_cosim.vvp", folder / "code_map_cosim.vvp")
-        write_stimulus(folder / "stimulus.txt", events)
-        (folder / "logic.sp").write_text(cosimulated_logic())
-    else:
-        (folder / "logic.sp").write_text(modelled_logic(events, vdd))
+    (folder / "logic.sp").write_text(logic_sources(events, registers, vdd))
     (folder / "pass.sp").write_text(deck(header, netlist, stop, saves, timing["reltol"]))
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n")
     log = open(folder / "pass.log", "w")
@@ -239,23 +341,18 @@ def prepare_pass(folder, header, netlist, events, stop, saves, timing, cosimulat
 def finish_pass(folder, process, columns):
     if process.wait() != 0:
         raise BenchError(f"ngspice stopped with code {process.returncode} in {folder}, see pass.log")
+    warnings = warning_lines((folder / "pass.log").read_text(errors="replace"))
+    if warnings:
+        raise BenchError(f"ngspice warned in {folder}: " + "; ".join(warnings[:5]))
     if not (folder / "record.txt").exists():
         raise BenchError(f"ngspice wrote no record in {folder}, see pass.log")
     data = measure.read_table(folder / "record.txt", 2 * columns)
     return data[:, 0], [data[:, 2 * index + 1] for index in range(columns)]
 
 
-def compile_code_map(folder):
-    if shutil.which("iverilog") is None:
-        raise BenchError("iverilog is missing")
-    command = ["iverilog", "-g2012", "-o", str(folder / "code_map_cosim.vvp"),
-               str(ROOT / "rtl" / "code_map.sv"), str(ROOT / "tb" / "code_map_cosim.sv")]
-    run = subprocess.run(command, capture_output=True, text=True)
-    if run.returncode != 0:
-        raise BenchError(f"code_map does not compile:\n{run.stderr}")
-
-
-def read_elements(time, current, windows):
+def read_elements(time, current, windows, edges):
+    for start, stop in windows:
+        measure.check_clear_of_edges(start, stop, edges, EDGE_GUARD)
     return [measure.window_average(time, current, start, stop) for start, stop in windows]
 
 
@@ -269,9 +366,10 @@ def pass_one(folder, header, netlist):
     # each cell alone on OUTP with every other cell conducting to OUTN
     steps = [([model_search.G2] * CELLS, 0)] + [(single_cell_map(cell), 32) for cell in range(CELLS)]
     events, windows, stop = conversion_steps(steps, SEARCH_TIMING)
-    process = prepare_pass(folder, header, netlist, events, stop, ["i(vmeasp)"], SEARCH_TIMING, cosimulated=False)
+    process = prepare_pass(folder, header, netlist, events, stop, ["i(vmeasp)"], SEARCH_TIMING,
+                           model_registers(events))
     time, (current,) = finish_pass(folder, process, 1)
-    readings = read_elements(time, current, windows)
+    readings = read_elements(time, current, windows, latch_edges(events))
     return measure.element_currents(readings[0], readings[1:])
 
 
@@ -283,13 +381,48 @@ def kept_cell_map(group_map, cell):
     return swapped
 
 
+def start_pass_one_b(folder, header, netlist, group_map):
+    # kept cells alone and the lsb bits, with the final cells conducting
+    kept = [cell for cell in range(CELLS) if group_map[cell] != model_search.OFF]
+    steps = [(group_map, 0)] + [(kept_cell_map(group_map, cell), 32) for cell in kept]
+    steps += [(group_map, 1 << bit) for bit in range(LSB_BITS)]
+    events, windows, stop = conversion_steps(steps, CELL_TIMING)
+    process = prepare_pass(folder, header, netlist, events, stop, ["i(vmeasp)"], CELL_TIMING,
+                           model_registers(events))
+    return process, kept, windows, latch_edges(events)
+
+
+def finish_pass_one_b(folder, process, kept, windows, edges):
+    time, (current,) = finish_pass(folder, process, 1)
+    readings = read_elements(time, current, windows, edges)
+    idle = readings[0]
+    cells = dict(zip(kept, measure.element_currents(idle, readings[1:1 + len(kept)])))
+    lsb = measure.element_currents(idle, readings[1 + len(kept):])
+    return idle, cells, lsb
+
+
+def start_pass_two(folder, header, netlist, group_map):
+    # the 32-code staircase through code_map's RTL
+    codes = [33 * k for k in range(32)]
+    events, windows, stop = conversion_steps([(group_map, code) for code in codes], STAIRCASE_TIMING)
+    process = prepare_pass(folder, header, netlist, events, stop, ["i(vmeasp)"], STAIRCASE_TIMING,
+                           replay_code_map(folder, events))
+    return process, codes, windows, latch_edges(events)
+
+
+def finish_pass_two(folder, process, windows, edges):
+    time, (current,) = finish_pass(folder, process, 1)
+    return read_elements(time, current, windows, edges)
+
+
+# the groups under comparison leave OUTN for CALA and CALB, every other cell stays enabled
 def decision_events(start, cala, calb):
-    base = {"group_map": [model_search.OFF] * CELLS, "code": 0, "cken": 0, "pd": 0, "cmprst": 1}
-    base.update({f"ca{cell}": 1 for cell in range(CELLS) if (cala >> cell) & 1})
-    base.update({f"cb{cell}": 1 for cell in range(CELLS) if (calb >> cell) & 1})
-    released = dict(base, cmprst=0)
+    selected = {"cken": 0, "pd": 0, "cmprst": 1, "enable": ALL_CELLS & ~(cala | calb)}
+    selected.update({f"ca{cell}": 1 for cell in range(CELLS) if (cala >> cell) & 1})
+    selected.update({f"cb{cell}": 1 for cell in range(CELLS) if (calb >> cell) & 1})
+    released = dict(selected, cmprst=0)
     return [
-        (start, base),
+        (start, selected),
         (start + RESET_END, released),
         (start + CHOP_ON, dict(released, chop=1)),
         (start + CHOP_OFF, released),
@@ -298,59 +431,62 @@ def decision_events(start, cala, calb):
     ]
 
 
-def start_pass_one_b(folder, header, netlist, group_map):
-    # kept cells alone and the lsb bits, with the final cells conducting
-    kept = [cell for cell in range(CELLS) if group_map[cell] != model_search.OFF]
-    steps = [(group_map, 0)] + [(kept_cell_map(group_map, cell), 32) for cell in kept]
-    steps += [(group_map, 1 << bit) for bit in range(LSB_BITS)]
-    events, windows, stop = conversion_steps(steps, LINEARITY_TIMING)
-    process = prepare_pass(folder, header, netlist, events, stop, ["i(vmeasp)"], LINEARITY_TIMING,
-                           cosimulated=False)
-    return process, kept, windows
-
-
-def finish_pass_one_b(folder, process, kept, windows):
-    time, (current,) = finish_pass(folder, process, 1)
-    readings = read_elements(time, current, windows)
-    idle = readings[0]
-    cells = dict(zip(kept, measure.element_currents(idle, readings[1:1 + len(kept)])))
-    lsb = measure.element_currents(idle, readings[1 + len(kept):])
-    return idle, cells, lsb
-
-
-def start_pass_three(folder, header, netlist, pairs):
-    # every cell off the outputs, the comparator awake, then the drivers' clock gated and held
-    idle = dict(conversion([model_search.OFF] * CELLS, 0), pd=0)
-    events = [(LOAD_AT, idle), (LOAD_AT + CLOCK_PERIOD, dict(idle, cken=0))]
+def decision_schedule(pairs):
+    # The ranking state is latched while the clock still runs, and CKEN falls only once the
+    # drivers have taken it, so the gated clock never cuts a pulse.
+    ranking = dict(conversion(RANKING_MAP, 0), pd=0)
+    events = [(LOAD_AT, ranking), (LOAD_AT + CLOCK_DELAY + CLOCK_HIGH + 10e-9, dict(ranking, cken=0))]
     moments = []
+    windows = []
     start = FIRST_STEP
     for pair in pairs:
         for cala, calb in ((pair.cala, pair.calb), (pair.calb, pair.cala)):
             events += decision_events(start, cala, calb)
+            windows.append((start + RESET_END - READ_GUARD - LINE_WINDOW, start + RESET_END - READ_GUARD))
             moments.append(start + READ_AT)
             start += DECISION
-    process = prepare_pass(folder, header, netlist, events, start, ["v(q)"], DECISION_TIMING, cosimulated=False)
-    return process, moments
+    return events, windows, moments, start
 
 
-def finish_pass_three(folder, process, moments):
-    time, (q_voltage,) = finish_pass(folder, process, 1)
-    threshold = 0.5 * float(os.environ["SIGNOFF_VDD"])
-    return [int(np.interp(moment, time, q_voltage) > threshold) for moment in moments]
+LINE_SAVES = ["v(q)", "@r.xcore.rcala_wire[i]", "@r.xcore.rcalb_wire[i]"]
 
 
-def start_pass_two(folder, header, netlist, group_map):
-    # the 32-code staircase through code_map
-    codes = [33 * k for k in range(32)]
-    events, windows, stop = conversion_steps([(group_map, code) for code in codes], LINEARITY_TIMING)
-    process = prepare_pass(folder, header, netlist, events, stop, ["i(vmeasp)"], LINEARITY_TIMING,
-                           cosimulated=True)
-    return process, codes, windows
+def start_pass_three(folder, header, netlist, pairs):
+    events, windows, moments, stop = decision_schedule(pairs)
+    process = prepare_pass(folder, header, netlist, events, stop, LINE_SAVES, DECISION_TIMING,
+                           model_registers(events))
+    return process, windows, moments, latch_edges(events)
 
 
-def finish_pass_two(folder, process, windows):
-    time, (current,) = finish_pass(folder, process, 1)
-    return read_elements(time, current, windows)
+def finish_pass_three(folder, process, windows, moments, edges):
+    time, (q_voltage, cala_wire, calb_wire) = finish_pass(folder, process, 3)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    answers = measure.decisions(time, q_voltage, moments, vdd, edges, EDGE_GUARD)
+    differences = []
+    for start, stop in windows:
+        measure.check_clear_of_edges(start, stop, edges, EDGE_GUARD)
+        cala = measure.drawn_current(measure.window_average(time, cala_wire, start, stop))
+        calb = measure.drawn_current(measure.window_average(time, calb_wire, start, stop))
+        differences.append(cala - calb)
+    return answers, differences
+
+
+# Each pair is decided in both orders, so its difference is the mean of the first order's and
+# the negated second's, and its answer is judged against the sign of that measured difference.
+def judge_pairs(pairs, answers, differences):
+    if len(answers) != 2 * len(pairs) or len(differences) != 2 * len(pairs):
+        raise measure.MeasurementError("pass 3 read a different number of decisions than it ran")
+    results = []
+    for index, pair in enumerate(pairs):
+        measured = (differences[2 * index] - differences[2 * index + 1]) / 2
+        answer = measure.decode(answers[2 * index], answers[2 * index + 1])
+        results.append(measure.PairResult(pair, measured, answer))
+    return results
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main():
@@ -362,11 +498,12 @@ def main():
     except KeyError as missing:
         raise BenchError(f"{missing} is not set; run the bench through signoff") from None
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
-    compile_code_map(folder)
 
     # pass 1, unit currents for the search
+    cpu = [child_cpu()]
     unit_currents = pass_one(folder / "pass1", header, netlist)
     currents_ua = [current * 1e6 for current in unit_currents]
+    cpu.append(child_cpu())
 
     # search on the model's decisions, then the RTL on the same decisions
     decide = model_search.comparator(seed, **model_search.DESIGN_TARGET)
@@ -374,32 +511,42 @@ def main():
     model_search.write_transcript(folder / "transcript.txt", result.transcript)
     group_map = rtl_search(folder / "transcript.txt", result.group_map, folder / "rtl")
     pairs = measure.firm_pairs(result.transcript)
+    cpu.append(child_cpu())
 
     # passes 1b, 2 and 3 on the same netlist, one at a time because each takes 1.5 GB
     idle, cells, lsb = finish_pass_one_b(folder / "pass1b", *start_pass_one_b(folder / "pass1b", header, netlist,
                                                                             group_map))
-    process, codes, windows = start_pass_two(folder / "pass2", header, netlist, group_map)
-    staircase = finish_pass_two(folder / "pass2", process, windows)
-    answers = finish_pass_three(folder / "pass3", *start_pass_three(folder / "pass3", header, netlist, pairs))
+    cpu.append(child_cpu())
+    process, codes, windows, edges = start_pass_two(folder / "pass2", header, netlist, group_map)
+    staircase = finish_pass_two(folder / "pass2", process, windows, edges)
+    cpu.append(child_cpu())
+    answers, differences = finish_pass_three(folder / "pass3", *start_pass_three(folder / "pass3", header, netlist,
+                                                                                  pairs))
+    cpu.append(child_cpu())
 
     # model prediction from the pass 1b currents
     cell_currents = [cells.get(cell, 0.0) for cell in range(CELLS)]
     predicted = transfer_curve(codes, group_map, idle, cell_currents, lsb)
     agree, lsb_size = measure.agreement_lsb(staircase, predicted)
 
-    # transistor comparator against the model on the firm pairs
-    pair_errors = 0
-    for index, pair in enumerate(pairs):
-        answer = measure.decode(answers[2 * index], answers[2 * index + 1])
-        pair_errors += int(answer != pair.answer)
+    # transistor comparator against the measured differences of the firm pairs
+    results = judge_pairs(pairs, answers, differences)
 
     (folder / "map.txt").write_text(" ".join(model_search.GROUP_NAMES.get(code, "off") for code in group_map) + "\n")
     np.savetxt(folder / "staircase.txt", np.column_stack([codes, staircase, predicted]),
                header="code measured_a predicted_a")
     print("map: " + " ".join(model_search.GROUP_NAMES.get(code, "off") for code in group_map))
+    for number, outcome in enumerate(results, start=1):
+        print(f"pair{number}_units = {outcome.pair.units}")
+        print(f"pair{number}_model_na = {outcome.pair.difference_ua * 1e3:.1f}")
+        print(f"pair{number}_measured_na = {outcome.measured * 1e9:.1f}")
+        print(f"pair{number}_answer = {outcome.answer}")
+    print(f"pair_margin_na = {min(outcome.margin for outcome in results) * 1e9:.1f}")
+    for name, start, stop in (("pass1", 0, 1), ("pass1b", 2, 3), ("pass2", 3, 4), ("pass3", 4, 5)):
+        print(f"{name}_cpu_s = {cpu[stop] - cpu[start]:.1f}")
     print(f"lsb_ua = {lsb_size * 1e6:.6f}")
     print(f"full_scale_ratio = {(staircase[-1] - staircase[0]) / (predicted[-1] - predicted[0]):.7f}")
-    print(f"pair_errors = {pair_errors}")
+    print(f"pair_errors = {sum(outcome.error for outcome in results)}")
     print(f"agree_lsb = {agree:.5f}")
 
 

@@ -38,6 +38,42 @@ def window_average(time, value, start, stop):
     return float(np.trapezoid(samples, grid) / (stop - start))
 
 
+def sample_at(time, value, moment):
+    if moment < time[0] or moment > time[-1]:
+        raise MeasurementError(f"read time {moment:.6g} s lies outside the record")
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("record time runs backwards")
+    return float(np.interp(moment, time, value))
+
+
+def check_clear_of_edges(start, stop, edges, guard):
+    near = [edge for edge in edges if start - guard < edge < stop + guard]
+    if near:
+        raise MeasurementError(f"reading {start:.6g} to {stop:.6g} s lies within {guard:.3g} s of the latch "
+                               f"edge at {near[0]:.6g} s")
+
+
+# Q is read between latch edges and must sit near a rail, because a level in the middle is no answer.
+def decisions(time, q_voltage, moments, vdd, edges, guard):
+    answers = []
+    for moment in moments:
+        check_clear_of_edges(moment, moment, edges, guard)
+        level = sample_at(time, q_voltage, moment)
+        if 0.25 * vdd < level < 0.75 * vdd:
+            raise MeasurementError(f"Q reads {level:.3f} V at {moment:.6g} s, between the rails")
+        answers.append(int(level > 0.5 * vdd))
+    return answers
+
+
+# Rcala_wire and Rcalb_wire run from the array to the comparator, and the cells draw their
+# current out of the comparator, so the drawn current is the wire's current negated.
+def drawn_current(wire_current):
+    drawn = -wire_current
+    if not drawn > 0:
+        raise MeasurementError(f"a calibration line carries {wire_current:.4g} A towards the comparator")
+    return drawn
+
+
 def element_currents(baseline, readings):
     return [reading - baseline for reading in readings]
 
@@ -73,6 +109,29 @@ class Pair:
     def margin_ua(self):
         floor = UNIT_FLOOR_UA if self.units == 1 else GROUP_FLOOR_UA
         return abs(self.difference_ua) - floor
+
+
+# A tie, or an answer against the sign of the measured difference, is a pair error.
+def pair_error(answer, measured):
+    if measured == 0:
+        raise MeasurementError("a firm pair measured no difference")
+    return int(answer != (1 if measured > 0 else -1))
+
+
+@dataclass(frozen=True)
+class PairResult:
+    pair: Pair
+    measured: float
+    answer: int
+
+    @property
+    def error(self):
+        return pair_error(self.answer, self.measured)
+
+    @property
+    def margin(self):
+        floor = UNIT_FLOOR_UA if self.pair.units == 1 else GROUP_FLOOR_UA
+        return abs(self.measured) - floor * 1e-6
 
 
 def comparisons(transcript):

@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from model.transfer import transfer_curve  # noqa: E402
 from model.search import (  # noqa: E402
     CELLS, DESIGN_TARGET, G1, G2, G4, G8, G16, GROUP_UNITS, KEPT, SPECIFICATION_FLOOR,
     comparator, make_greater, interpolate, map_from_word, map_word, rank, read_map, search,
@@ -13,7 +14,7 @@ from model.search import (  # noqa: E402
 )
 
 IDEAL = dict(offset_unit=0.0, offset_octet=0.0, noise_unit=0.0, noise_octet=0.0)
-CODES = np.arange(1024)
+CODES = range(1024)
 
 
 def ideal():
@@ -24,19 +25,14 @@ def unit_currents(seed, spread=0.01):
     return 64.0 * (1 + spread * np.random.default_rng(seed).standard_normal(CELLS))
 
 
-def transfer(currents, group_map, lsb):
-    weights = {group: 0.0 for group in (G1, G2, G4, G8, G16)}
-    for cell, group in enumerate(group_map):
-        if group in weights:
-            weights[group] += currents[cell]
-    msb = sum(((CODES >> (4 + group)) & 1) * weight for group, weight in weights.items())
-    return msb + (CODES & 31) * lsb
+def binary_lsb(lsb):
+    return [lsb * 2 ** bit for bit in range(5)]
 
 
 # LSB array ideal and matched to the kept mean, so only the folded groups make DNL.
 def worst_dnl(currents, group_map):
     kept = [currents[cell] for cell, group in enumerate(group_map) if 1 <= group <= 5]
-    output = transfer(currents, group_map, np.mean(kept) / 32)
+    output = np.array(transfer_curve(CODES, group_map, 0.0, currents, binary_lsb(np.mean(kept) / 32)))
     steps = np.diff(output) / ((output[-1] - output[0]) / 1023)
     return np.max(np.abs(steps - 1))
 
@@ -144,9 +140,9 @@ def test_first_fold_pairs_the_ends():
 
 def test_map_and_code_bits_give_1023_lsb():
     result = search(unit_currents(7), comparator(3, **DESIGN_TARGET))
-    output = transfer([32.0] * CELLS, result.group_map, 1.0)
+    output = transfer_curve(CODES, result.group_map, 0.0, [32.0] * CELLS, binary_lsb(1.0))
     assert output[1023] == 31 * 32 + 31 == 1023
-    assert list(output) == list(range(1024))
+    assert output == list(range(1024))
 
 
 # transcript and files
