@@ -39,15 +39,18 @@ READ_GUARD = 6e-9
 LOAD_AT = 1e-9
 FIRST_STEP = 0.5e-6
 
-# Pass 1 only feeds the search, so it reads each cell 20 ns to 30 ns after its step at a looser
-# tolerance. Passes 1b and 2 average 50 ns of each code at reltol 3e-6, because at 1e-5 the bias
-# lines are solved only to about 9 uV and a reading scatters by about 100 ppm. A step of one or
-# two cells, as in pass 1b, settled within the scatter of 3 nA in 30 ns, so pass 1b reads 40 ns to
-# 90 ns after the step; a staircase step that moves up to 31 cells left a tail of about 150 ppm
-# that decays over some 200 ns, so pass 2 reads 150 ns to 200 ns after it.
-SEARCH_TIMING = dict(hold=51e-9, window=10e-9, reltol=1e-4)
+# Passes 1b and 2 average 50 ns of each code at reltol 3e-6, because at 1e-5 the bias lines are
+# solved only to about 9 uV and a reading scatters by about 100 ppm. A step of one or two cells,
+# as in pass 1b, settled within the scatter of 3 nA in 30 ns, so pass 1b reads 40 ns to 90 ns after
+# the step; a staircase step that moves up to 31 cells left a tail of about 150 ppm that decays
+# over some 200 ns, so pass 2 reads 150 ns to 200 ns after it.
 CELL_TIMING = dict(hold=111e-9, window=50e-9, reltol=3e-6)
 STAIRCASE_TIMING = dict(hold=221e-9, window=50e-9, reltol=3e-6)
+
+# Pass 1 only feeds the search, so it reads at a looser tolerance. After a pair of single cells
+# reached the lines, their difference settled within 20 nA in 200 ns.
+SEARCH_TIMING = dict(reltol=1e-4)
+LINE_HOLD = 250e-9
 
 # Pass 3 reads differences of a few hundred nA out of 64 uA to 512 uA, which reltol 1e-4 put
 # 14 nA to 30 nA away from the value at 3e-6 and 1e-5 within 5 nA.
@@ -63,12 +66,9 @@ LATCH_AT = RESET_END + 500e-9
 READ_AT = LATCH_AT + 30e-9
 LATCH_END = LATCH_AT + 60e-9
 
-# the calibration lines are read over the last 100 ns of the reset, where CALA and CALB are joined
+# the calibration lines are read over 100 ns of a reset, where CALA and CALB are joined
 LINE_WINDOW = 100e-9
-
-# While the comparator decides, every cell is enabled with D low and conducts into OUTN, as in
-# operation, and only the cells under comparison leave it for CALA or CALB.
-RANKING_MAP = [model_search.G16] * CELLS
+LINE_SAVES = ["v(q)", "@r.xcore.rcala_wire[i]", "@r.xcore.rcalb_wire[i]"]
 
 PIN_BITS = (
     [f"ca{cell}" for cell in reversed(range(CELLS))]
@@ -356,21 +356,35 @@ def read_elements(time, current, windows, edges):
     return [measure.window_average(time, current, start, stop) for start, stop in windows]
 
 
-def single_cell_map(cell):
-    group_map = [model_search.G2] * CELLS
-    group_map[cell] = model_search.G1
-    return group_map
+# Pass 1 reads the cells two at a time on CALA and CALB, with the comparator held in reset so the
+# lines sit joined and every other cell conducting into OUTN. The search then ranks the currents
+# its comparator sees, and no driver is clocked once the ranking state is latched.
+def line_schedule():
+    events = ranking_events(1, 2)
+    windows = []
+    for index in range(CELLS // 2):
+        start = FIRST_STEP + index * LINE_HOLD
+        events.append((start, selection(1 << (2 * index), 1 << (2 * index + 1))))
+        windows.append((start + LINE_HOLD - READ_GUARD - LINE_WINDOW, start + LINE_HOLD - READ_GUARD))
+    return events, windows, FIRST_STEP + CELLS // 2 * LINE_HOLD
+
+
+def line_currents(time, cala_wire, calb_wire, windows, edges):
+    currents = []
+    for start, stop in windows:
+        measure.check_clear_of_edges(start, stop, edges, EDGE_GUARD)
+        currents.append((measure.drawn_current(measure.window_average(time, cala_wire, start, stop)),
+                         measure.drawn_current(measure.window_average(time, calb_wire, start, stop))))
+    return currents
 
 
 def pass_one(folder, header, netlist):
-    # each cell alone on OUTP with every other cell conducting to OUTN
-    steps = [([model_search.G2] * CELLS, 0)] + [(single_cell_map(cell), 32) for cell in range(CELLS)]
-    events, windows, stop = conversion_steps(steps, SEARCH_TIMING)
-    process = prepare_pass(folder, header, netlist, events, stop, ["i(vmeasp)"], SEARCH_TIMING,
+    events, windows, stop = line_schedule()
+    process = prepare_pass(folder, header, netlist, events, stop, LINE_SAVES[1:], SEARCH_TIMING,
                            model_registers(events))
-    time, (current,) = finish_pass(folder, process, 1)
-    readings = read_elements(time, current, windows, latch_edges(events))
-    return measure.element_currents(readings[0], readings[1:])
+    time, (cala_wire, calb_wire) = finish_pass(folder, process, 2)
+    return [current for pair in line_currents(time, cala_wire, calb_wire, windows, latch_edges(events))
+            for current in pair]
 
 
 # swap the cell with the one in G1, so the rest keeps its place on OUTN at code 32
@@ -416,10 +430,19 @@ def finish_pass_two(folder, process, windows, edges):
 
 
 # the groups under comparison leave OUTN for CALA and CALB, every other cell stays enabled
+def line_pins(cala, calb):
+    pins = {f"ca{cell}": 1 for cell in range(CELLS) if (cala >> cell) & 1}
+    pins.update({f"cb{cell}": 1 for cell in range(CELLS) if (calb >> cell) & 1})
+    return pins
+
+
+# the groups under comparison leave OUTN for CALA and CALB, every other cell stays enabled
+def selection(cala, calb):
+    return {"cken": 0, "pd": 0, "cmprst": 1, "enable": ALL_CELLS & ~(cala | calb), **line_pins(cala, calb)}
+
+
 def decision_events(start, cala, calb):
-    selected = {"cken": 0, "pd": 0, "cmprst": 1, "enable": ALL_CELLS & ~(cala | calb)}
-    selected.update({f"ca{cell}": 1 for cell in range(CELLS) if (cala >> cell) & 1})
-    selected.update({f"cb{cell}": 1 for cell in range(CELLS) if (calb >> cell) & 1})
+    selected = selection(cala, calb)
     released = dict(selected, cmprst=0)
     return [
         (start, selected),
@@ -431,11 +454,19 @@ def decision_events(start, cala, calb):
     ]
 
 
+# While the comparator decides, every cell is enabled with D low and conducts into OUTN, as in
+# operation, and only the cells under comparison leave it for CALA or CALB. The ranking state is
+# latched while the clock still runs, and CKEN falls only once the drivers have taken it, so the
+# gated clock never cuts a pulse. The first pair sits on the lines from time zero, because with
+# empty lines at the operating point the first readings moved by up to 85 nA over 1.5 us.
+def ranking_events(cala, calb):
+    ranking_map = [model_search.OFF if ((cala | calb) >> cell) & 1 else model_search.G16 for cell in range(CELLS)]
+    ranking = dict(conversion(ranking_map, 0), pd=0, **line_pins(cala, calb))
+    return [(LOAD_AT, ranking), (LOAD_AT + CLOCK_DELAY + CLOCK_HIGH + 10e-9, dict(ranking, cken=0))]
+
+
 def decision_schedule(pairs):
-    # The ranking state is latched while the clock still runs, and CKEN falls only once the
-    # drivers have taken it, so the gated clock never cuts a pulse.
-    ranking = dict(conversion(RANKING_MAP, 0), pd=0)
-    events = [(LOAD_AT, ranking), (LOAD_AT + CLOCK_DELAY + CLOCK_HIGH + 10e-9, dict(ranking, cken=0))]
+    events = ranking_events(pairs[0].cala, pairs[0].calb)
     moments = []
     windows = []
     start = FIRST_STEP
@@ -446,9 +477,6 @@ def decision_schedule(pairs):
             moments.append(start + READ_AT)
             start += DECISION
     return events, windows, moments, start
-
-
-LINE_SAVES = ["v(q)", "@r.xcore.rcala_wire[i]", "@r.xcore.rcalb_wire[i]"]
 
 
 def start_pass_three(folder, header, netlist, pairs):
@@ -462,12 +490,7 @@ def finish_pass_three(folder, process, windows, moments, edges):
     time, (q_voltage, cala_wire, calb_wire) = finish_pass(folder, process, 3)
     vdd = float(os.environ["SIGNOFF_VDD"])
     answers = measure.decisions(time, q_voltage, moments, vdd, edges, EDGE_GUARD)
-    differences = []
-    for start, stop in windows:
-        measure.check_clear_of_edges(start, stop, edges, EDGE_GUARD)
-        cala = measure.drawn_current(measure.window_average(time, cala_wire, start, stop))
-        calb = measure.drawn_current(measure.window_average(time, calb_wire, start, stop))
-        differences.append(cala - calb)
+    differences = [cala - calb for cala, calb in line_currents(time, cala_wire, calb_wire, windows, edges)]
     return answers, differences
 
 

@@ -165,6 +165,49 @@ def test_a_read_past_the_record_fails():
         measure.sample_at(time, q_voltage, -1e-9)
 
 
+# pass 1 on the calibration lines
+
+def test_pass_one_reads_each_cell_once_with_the_rest_enabled():
+    events, windows, stop = function.line_schedule()
+    selections = [state for _, state in events if "enable" in state]
+    assert len(selections) == len(windows) == CELLS // 2
+    read = []
+    for state in selections:
+        on_a = [cell for cell in range(CELLS) if state.get(f"ca{cell}")]
+        on_b = [cell for cell in range(CELLS) if state.get(f"cb{cell}")]
+        assert len(on_a) == len(on_b) == 1
+        assert state["enable"] == function.ALL_CELLS & ~((1 << on_a[0]) | (1 << on_b[0]))
+        assert state["cmprst"] == 1 and state["pd"] == 0
+        read += on_a + on_b
+    assert read == list(range(CELLS))
+    assert len(function.rising_edges(events)) == 1
+    for start, stop_read in windows:
+        measure.check_clear_of_edges(start, stop_read, function.latch_edges(events), function.EDGE_GUARD)
+    assert windows[-1][1] < stop
+
+
+@pytest.mark.parametrize("schedule, cala, calb", [
+    (lambda: function.line_schedule()[0], 1, 2),
+    (lambda: function.decision_schedule(firm_pairs())[0], 0xff, 0xff00),
+])
+def test_the_first_pair_sits_on_the_lines_from_time_zero(schedule, cala, calb):
+    events = schedule()
+    changes = function.logic_changes(events, function.model_registers(events))
+    for cell in range(CELLS):
+        on_a, on_b = (cala >> cell) & 1, (calb >> cell) & 1
+        assert changes[f"ca{cell}"][0] == (function.LOAD_AT, on_a)
+        assert changes[f"cb{cell}"][0] == (function.LOAD_AT, on_b)
+        assert {level for _, level in changes[f"en{cell}"] if _ < function.FIRST_STEP + 1e-9} == {1 - (on_a | on_b)}
+
+
+def test_line_currents_keep_the_order_of_the_lines():
+    time = np.linspace(0, 1e-6, 1001)
+    cala = np.full_like(time, -64.5e-6)
+    calb = np.full_like(time, -63.5e-6)
+    currents = function.line_currents(time, cala, calb, [(0.2e-6, 0.3e-6), (0.6e-6, 0.7e-6)], [])
+    assert [current for pair in currents for current in pair] == pytest.approx([64.5e-6, 63.5e-6] * 2)
+
+
 # pass 3 ranking state
 
 def test_decisions_take_only_the_compared_cells_off_outn():
