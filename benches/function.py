@@ -47,9 +47,11 @@ FIRST_STEP = 0.5e-6
 CELL_TIMING = dict(hold=111e-9, window=50e-9, reltol=3e-6)
 STAIRCASE_TIMING = dict(hold=221e-9, window=50e-9, reltol=3e-6)
 
-# Pass 1 only feeds the search, so it reads at a looser tolerance. After a pair of single cells
-# reached the lines, their difference settled within 20 nA in 200 ns.
-SEARCH_TIMING = dict(reltol=1e-4)
+# Pass 1 holds each pair of cells on the lines for 250 ns, because after a pair of single cells
+# reached the lines their difference settled within 20 nA in 200 ns. At reltol 1e-4 the line
+# currents wandered by up to 190 nA from one pair to the next; at 1e-5 every cell came within
+# 15 nA of its pass 1b reading, for the same CPU time.
+SEARCH_TIMING = dict(reltol=1e-5)
 LINE_HOLD = 250e-9
 
 # Pass 3 reads differences of a few hundred nA out of 64 uA to 512 uA, which reltol 1e-4 put
