@@ -11,16 +11,12 @@ all: build
 
 build: rtl synth layout
 
-# compiled benches and the cosimulation view of code_map
-rtl: $(BUILD)/rtl/cal_search_tb.vvp $(BUILD)/rtl/code_map_cosim.vvp
+# compiled logic bench
+rtl: $(BUILD)/rtl/cal_search_tb.vvp
 
 $(BUILD)/rtl/cal_search_tb.vvp: $(RTL) tb/cal_search_tb.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s cal_search_tb -o $@ rtl/cal_search.sv tb/cal_search_tb.sv
-
-$(BUILD)/rtl/code_map_cosim.vvp: rtl/code_map.sv tb/code_map_cosim.sv
-	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ rtl/code_map.sv tb/code_map_cosim.sv
 
 # synthesis check, no latch allowed
 synth: $(BUILD)/synth/cal_search.json $(BUILD)/synth/code_map.json

@@ -9,12 +9,15 @@ Code map in the simulator
 
 The first function bench passed the whole map and all outputs of code_map through d_cosim as one
 119-bit input vector and one 77-bit output vector. ngspice stalled at the first clock edge. A probe
-with a plain pass-through module showed that Icarus under d_cosim drops every bit above 32 of a port.
-The cosimulation wrapper now carries the map in four 27-bit slices and the outputs in 18-bit slices,
-and d_cosim lists each port most significant bit first.
+with a plain pass-through module showed that Icarus under d_cosim drops every bit above 32 of a port,
+so the wrapper carried the map in 27-bit slices and the outputs in 18-bit slices.
 
-Values that d_source sets at time zero never reached d_cosim, so the stimulus file now starts with
-every bit low and the first step begins at 60 ns.
+Under d_cosim the registers of code_map are unknown at the operating point, so every cell started
+disabled, and readings taken 0.5 us after the load were still 0.5% high and falling. Any XSPICE
+device also makes ngspice lower trtol to 1. Pass 2 now runs code_map in Icarus first, on the pass's
+own clock edges, and drives its outputs into the converter as PWL sources with 100 ps edges through
+500 ohm, which hold the first state from time zero. The pass costs 40% less, and a pytest test
+checks that the replay gives the outputs of the model.
 
 Simulation time of the whole circuit
 ------------------------------------
@@ -31,6 +34,17 @@ charge tolerance each clock edge took about 260 points. An absolute current tole
 The cost of a pass grows with clock edges, not with simulated time, so the function bench updates the
 code once per 30 ns clock cycle and reads each level in the last 10 ns before the next capture. The
 settle and power decks still clock the converter at 100 MHz.
+
+Pass 3 wrote PWL times with four digits, so past 10 us each 100 ps edge fell onto its step, ngspice
+only warned, and one decision at ff_hot was settled by the solver (the cmp_pairs miss of the first
+cut). Times are now written at twelve digits, the writer refuses times that do not strictly
+increase, and any ngspice warning fails the pass.
+
+Pass 1 read each cell on OUTP at reltol 1e-4, which put the pair differences of pass 3 up to 280 nA
+away from what the calibration lines carry. It now reads the cells two at a time on CALA and CALB
+with the comparator in reset, at reltol 1e-5, within 15 nA of pass 1b. Pass 3 started with empty
+calibration lines, and its first line readings drifted by up to 85 nA over 1.5 us, so the first pair
+now sits on the lines from time zero.
 
 Settling measurement
 --------------------
