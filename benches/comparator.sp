@@ -46,80 +46,85 @@ RCLK CLKS CLK 500
 VPD PDS AVSS 0
 RPD PDS PD 500
 
-* output switches off
+* output switches in the ranking state
+* Every cell not under comparison is enabled with D low, so it conducts into OUTN through
+* its load as it does while the search ranks. The pair under comparison has both switches off.
 VOFF OFF AVSS 0
+VON ON AVSS {vdd}
+VUSWN USWN AVSS 0
+VGSWN GSWN AVSS {vdd}
 RSWP0 OFF SWP0 500
-RSWN0 OFF SWN0 500
+RSWN0 USWN SWN0 500
 RSWP1 OFF SWP1 500
-RSWN1 OFF SWN1 500
+RSWN1 USWN SWN1 500
 RSWP2 OFF SWP2 500
-RSWN2 OFF SWN2 500
+RSWN2 ON SWN2 500
 RSWP3 OFF SWP3 500
-RSWN3 OFF SWN3 500
+RSWN3 ON SWN3 500
 RSWP4 OFF SWP4 500
-RSWN4 OFF SWN4 500
+RSWN4 GSWN SWN4 500
 RSWP5 OFF SWP5 500
-RSWN5 OFF SWN5 500
+RSWN5 GSWN SWN5 500
 RSWP6 OFF SWP6 500
-RSWN6 OFF SWN6 500
+RSWN6 GSWN SWN6 500
 RSWP7 OFF SWP7 500
-RSWN7 OFF SWN7 500
+RSWN7 GSWN SWN7 500
 RSWP8 OFF SWP8 500
-RSWN8 OFF SWN8 500
+RSWN8 GSWN SWN8 500
 RSWP9 OFF SWP9 500
-RSWN9 OFF SWN9 500
+RSWN9 GSWN SWN9 500
 RSWP10 OFF SWP10 500
-RSWN10 OFF SWN10 500
+RSWN10 GSWN SWN10 500
 RSWP11 OFF SWP11 500
-RSWN11 OFF SWN11 500
+RSWN11 GSWN SWN11 500
 RSWP12 OFF SWP12 500
-RSWN12 OFF SWN12 500
+RSWN12 GSWN SWN12 500
 RSWP13 OFF SWP13 500
-RSWN13 OFF SWN13 500
+RSWN13 GSWN SWN13 500
 RSWP14 OFF SWP14 500
-RSWN14 OFF SWN14 500
+RSWN14 GSWN SWN14 500
 RSWP15 OFF SWP15 500
-RSWN15 OFF SWN15 500
+RSWN15 GSWN SWN15 500
 RSWP16 OFF SWP16 500
-RSWN16 OFF SWN16 500
+RSWN16 GSWN SWN16 500
 RSWP17 OFF SWP17 500
-RSWN17 OFF SWN17 500
+RSWN17 GSWN SWN17 500
 RSWP18 OFF SWP18 500
-RSWN18 OFF SWN18 500
+RSWN18 GSWN SWN18 500
 RSWP19 OFF SWP19 500
-RSWN19 OFF SWN19 500
+RSWN19 GSWN SWN19 500
 RSWP20 OFF SWP20 500
-RSWN20 OFF SWN20 500
+RSWN20 ON SWN20 500
 RSWP21 OFF SWP21 500
-RSWN21 OFF SWN21 500
+RSWN21 ON SWN21 500
 RSWP22 OFF SWP22 500
-RSWN22 OFF SWN22 500
+RSWN22 ON SWN22 500
 RSWP23 OFF SWP23 500
-RSWN23 OFF SWN23 500
+RSWN23 ON SWN23 500
 RSWP24 OFF SWP24 500
-RSWN24 OFF SWN24 500
+RSWN24 ON SWN24 500
 RSWP25 OFF SWP25 500
-RSWN25 OFF SWN25 500
+RSWN25 ON SWN25 500
 RSWP26 OFF SWP26 500
-RSWN26 OFF SWN26 500
+RSWN26 ON SWN26 500
 RSWP27 OFF SWP27 500
-RSWN27 OFF SWN27 500
+RSWN27 ON SWN27 500
 RSWP28 OFF SWP28 500
-RSWN28 OFF SWN28 500
+RSWN28 ON SWN28 500
 RSWP29 OFF SWP29 500
-RSWN29 OFF SWN29 500
+RSWN29 ON SWN29 500
 RSWP30 OFF SWP30 500
-RSWN30 OFF SWN30 500
+RSWN30 ON SWN30 500
 RSWP31 OFF SWP31 500
-RSWN31 OFF SWN31 500
+RSWN31 ON SWN31 500
 RSWP32 OFF SWP32 500
-RSWN32 OFF SWN32 500
+RSWN32 ON SWN32 500
 RSWP33 OFF SWP33 500
-RSWN33 OFF SWN33 500
+RSWN33 ON SWN33 500
 RSWP34 OFF SWP34 500
-RSWN34 OFF SWN34 500
+RSWN34 ON SWN34 500
 RSWP35 OFF SWP35 500
-RSWN35 OFF SWN35 500
+RSWN35 ON SWN35 500
 
 * routing switches
 * Cell 0 is compared with cell 1 as one unit, cells 4 to 11 with cells 12 to 19 as eight.
@@ -217,7 +222,7 @@ RCB35 OFF CB35 500
 set num_threads=1
 set tstep = 10n
 set tmax = 20n
-save v(q) v(calaa) v(avdd) vama#branch vamb#branch
+save v(q) v(calaa) v(avdd) v(cala) v(calb) v(xcmp.e1) v(xcmp.e2) vama#branch vamb#branch
 
 * logic high level
 op
@@ -234,6 +239,13 @@ foreach size 1 8
   else
     set grp = g
     set mag = 2e-6
+  end
+  if $size = 1
+    alter vuswn dc=0
+    alter vgswn dc=$vhi
+  else
+    alter vuswn dc=$vhi
+    alter vgswn dc=0
   end
   set step = 0
   repeat 11
@@ -346,6 +358,88 @@ foreach size 1 8
   end
 end
 
+* saturation margins, |Vds| less |Vdsat|, in reset at each size and chop phase
+* The chopper margin is 100 mV less the largest drop across a closed chopper switch, so a row
+* at 50 mV holds each closed switch to a drop of 50 mV.
+set worst_mirror = 10
+set worst_cascode = 10
+set worst_follower = 10
+set worst_chopper = 10
+alter iinja dc=0
+alter iinjb dc=0
+foreach size 1 8
+  alter vuaca dc=0
+  alter vuacb dc=0
+  alter vubca dc=0
+  alter vubcb dc=0
+  alter vgaca dc=0
+  alter vgacb dc=0
+  alter vgbca dc=0
+  alter vgbcb dc=0
+  if $size = 1
+    alter vuaca dc=$vhi
+    alter vubcb dc=$vhi
+    alter vuswn dc=0
+    alter vgswn dc=$vhi
+  else
+    alter vgaca dc=$vhi
+    alter vgbcb dc=$vhi
+    alter vuswn dc=$vhi
+    alter vgswn dc=0
+  end
+  foreach phase 0 1
+    if $phase = 0
+      alter @vchop[pwl] = [ 0 0 1 0 ]
+    else
+      alter @vchop[pwl] = [ 0 $vhi 1 $vhi ]
+    end
+    op
+    let mirror = vector(2)
+    let mirror[0] = abs(@m.xcmp.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcmp.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let mirror[1] = abs(@m.xcmp.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcmp.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let cascode = vector(8)
+    let cascode[0] = abs(@m.xcmp.xc1a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcmp.xc1a.msky130_fd_pr__pfet_01v8[vdsat])
+    let cascode[1] = abs(@m.xcmp.xc1b.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcmp.xc1b.msky130_fd_pr__pfet_01v8[vdsat])
+    let cascode[2] = abs(@m.xcmp.xc1c.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcmp.xc1c.msky130_fd_pr__pfet_01v8[vdsat])
+    let cascode[3] = abs(@m.xcmp.xc1d.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcmp.xc1d.msky130_fd_pr__pfet_01v8[vdsat])
+    let cascode[4] = abs(@m.xcmp.xc2a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcmp.xc2a.msky130_fd_pr__pfet_01v8[vdsat])
+    let cascode[5] = abs(@m.xcmp.xc2b.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcmp.xc2b.msky130_fd_pr__pfet_01v8[vdsat])
+    let cascode[6] = abs(@m.xcmp.xc2c.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcmp.xc2c.msky130_fd_pr__pfet_01v8[vdsat])
+    let cascode[7] = abs(@m.xcmp.xc2d.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcmp.xc2d.msky130_fd_pr__pfet_01v8[vdsat])
+    let follower = vector(2)
+    let follower[0] = abs(@m.xcmp.xfsk.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcmp.xfsk.msky130_fd_pr__nfet_01v8[vdsat])
+    let follower[1] = abs(@m.xcmp.xfsp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcmp.xfsp.msky130_fd_pr__nfet_01v8[vdsat])
+
+    * CHOP low closes E1 to CALA and E2 to CALB, CHOP high the crossed pair
+    let drop = vector(2)
+    let drop[0] = abs(v(xcmp.e1) - v(cala)) * (1 - $phase) + abs(v(xcmp.e1) - v(calb)) * $phase
+    let drop[1] = abs(v(xcmp.e2) - v(calb)) * (1 - $phase) + abs(v(xcmp.e2) - v(cala)) * $phase
+    let chopper = 0.1 - vecmax(drop)
+    let mirror = vecmin(mirror)
+    let cascode = vecmin(cascode)
+    let follower = vecmin(follower)
+    echo "margins at size $size phase $phase: mirror $&mirror cascode $&cascode follower $&follower chopper $&chopper V"
+
+    * keep the worst of each
+    let worst = $worst_mirror - ($worst_mirror - mirror) * (mirror lt $worst_mirror)
+    set worst_mirror = "$&worst"
+    let worst = $worst_cascode - ($worst_cascode - cascode) * (cascode lt $worst_cascode)
+    set worst_cascode = "$&worst"
+    let worst = $worst_follower - ($worst_follower - follower) * (follower lt $worst_follower)
+    set worst_follower = "$&worst"
+    let worst = $worst_chopper - ($worst_chopper - chopper) * (chopper lt $worst_chopper)
+    set worst_chopper = "$&worst"
+  end
+end
+let mirror_mv = $worst_mirror * 1e3
+let cascode_mv = $worst_cascode * 1e3
+let follower_mv = $worst_follower * 1e3
+let chopper_mv = $worst_chopper * 1e3
+echo "margin_mirror_mv = $&mirror_mv"
+echo "margin_cascode_mv = $&cascode_mv"
+echo "margin_follower_mv = $&follower_mv"
+echo "margin_chopper_mv = $&chopper_mv"
+
 * headroom, with the array side of CALA pulled down until the cells lose current
 * A slow ramp replaces a dc sweep, whose points each fall back to gmin stepping once the cells
 * leave saturation. At 20 mV/us the line capacitance adds about 10 nA to the current read.
@@ -363,9 +457,13 @@ foreach size 1 8
   if $size = 1
     alter vuaca dc=$vhi
     alter vubcb dc=$vhi
+    alter vuswn dc=0
+    alter vgswn dc=$vhi
   else
     alter vgaca dc=$vhi
     alter vgbcb dc=$vhi
+    alter vuswn dc=$vhi
+    alter vgswn dc=0
   end
   tran 1u 50u
   wrdata headroom_{$size}.txt v(calaa) vama#branch

@@ -46,80 +46,85 @@ RCLK CLKS CLK 500
 VPD PDS AVSS 0
 RPD PDS PD 500
 
-* output switches off
+* output switches in the ranking state
+* Every cell not under comparison is enabled with D low, so it conducts into OUTN through
+* its load as it does while the search ranks. The pair under comparison has both switches off.
 VOFF OFF AVSS 0
+VON ON AVSS {vdd}
+VUSWN USWN AVSS 0
+VGSWN GSWN AVSS {vdd}
 RSWP0 OFF SWP0 500
-RSWN0 OFF SWN0 500
+RSWN0 USWN SWN0 500
 RSWP1 OFF SWP1 500
-RSWN1 OFF SWN1 500
+RSWN1 USWN SWN1 500
 RSWP2 OFF SWP2 500
-RSWN2 OFF SWN2 500
+RSWN2 ON SWN2 500
 RSWP3 OFF SWP3 500
-RSWN3 OFF SWN3 500
+RSWN3 ON SWN3 500
 RSWP4 OFF SWP4 500
-RSWN4 OFF SWN4 500
+RSWN4 GSWN SWN4 500
 RSWP5 OFF SWP5 500
-RSWN5 OFF SWN5 500
+RSWN5 GSWN SWN5 500
 RSWP6 OFF SWP6 500
-RSWN6 OFF SWN6 500
+RSWN6 GSWN SWN6 500
 RSWP7 OFF SWP7 500
-RSWN7 OFF SWN7 500
+RSWN7 GSWN SWN7 500
 RSWP8 OFF SWP8 500
-RSWN8 OFF SWN8 500
+RSWN8 GSWN SWN8 500
 RSWP9 OFF SWP9 500
-RSWN9 OFF SWN9 500
+RSWN9 GSWN SWN9 500
 RSWP10 OFF SWP10 500
-RSWN10 OFF SWN10 500
+RSWN10 GSWN SWN10 500
 RSWP11 OFF SWP11 500
-RSWN11 OFF SWN11 500
+RSWN11 GSWN SWN11 500
 RSWP12 OFF SWP12 500
-RSWN12 OFF SWN12 500
+RSWN12 GSWN SWN12 500
 RSWP13 OFF SWP13 500
-RSWN13 OFF SWN13 500
+RSWN13 GSWN SWN13 500
 RSWP14 OFF SWP14 500
-RSWN14 OFF SWN14 500
+RSWN14 GSWN SWN14 500
 RSWP15 OFF SWP15 500
-RSWN15 OFF SWN15 500
+RSWN15 GSWN SWN15 500
 RSWP16 OFF SWP16 500
-RSWN16 OFF SWN16 500
+RSWN16 GSWN SWN16 500
 RSWP17 OFF SWP17 500
-RSWN17 OFF SWN17 500
+RSWN17 GSWN SWN17 500
 RSWP18 OFF SWP18 500
-RSWN18 OFF SWN18 500
+RSWN18 GSWN SWN18 500
 RSWP19 OFF SWP19 500
-RSWN19 OFF SWN19 500
+RSWN19 GSWN SWN19 500
 RSWP20 OFF SWP20 500
-RSWN20 OFF SWN20 500
+RSWN20 ON SWN20 500
 RSWP21 OFF SWP21 500
-RSWN21 OFF SWN21 500
+RSWN21 ON SWN21 500
 RSWP22 OFF SWP22 500
-RSWN22 OFF SWN22 500
+RSWN22 ON SWN22 500
 RSWP23 OFF SWP23 500
-RSWN23 OFF SWN23 500
+RSWN23 ON SWN23 500
 RSWP24 OFF SWP24 500
-RSWN24 OFF SWN24 500
+RSWN24 ON SWN24 500
 RSWP25 OFF SWP25 500
-RSWN25 OFF SWN25 500
+RSWN25 ON SWN25 500
 RSWP26 OFF SWP26 500
-RSWN26 OFF SWN26 500
+RSWN26 ON SWN26 500
 RSWP27 OFF SWP27 500
-RSWN27 OFF SWN27 500
+RSWN27 ON SWN27 500
 RSWP28 OFF SWP28 500
-RSWN28 OFF SWN28 500
+RSWN28 ON SWN28 500
 RSWP29 OFF SWP29 500
-RSWN29 OFF SWN29 500
+RSWN29 ON SWN29 500
 RSWP30 OFF SWP30 500
-RSWN30 OFF SWN30 500
+RSWN30 ON SWN30 500
 RSWP31 OFF SWP31 500
-RSWN31 OFF SWN31 500
+RSWN31 ON SWN31 500
 RSWP32 OFF SWP32 500
-RSWN32 OFF SWN32 500
+RSWN32 ON SWN32 500
 RSWP33 OFF SWP33 500
-RSWN33 OFF SWN33 500
+RSWN33 ON SWN33 500
 RSWP34 OFF SWP34 500
-RSWN34 OFF SWN34 500
+RSWN34 ON SWN34 500
 RSWP35 OFF SWP35 500
-RSWN35 OFF SWN35 500
+RSWN35 ON SWN35 500
 
 * routing switches
 * Cell 0 is compared with cell 1 as one unit, cells 4 to 11 with cells 12 to 19 as eight.
@@ -233,9 +238,13 @@ foreach size 1 8
   if $size = 1
     alter vuaca dc=$vhi
     alter vubcb dc=$vhi
+    alter vuswn dc=0
+    alter vgswn dc=$vhi
   else
     alter vgaca dc=$vhi
     alter vgbcb dc=$vhi
+    alter vuswn dc=$vhi
+    alter vgswn dc=0
   end
 
   * cells measured in reset

@@ -14,6 +14,6 @@ XMTD VTAIL VTAIL AVSS AVSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.
 
 * follower bias for the cascode gates
 XMPB VBPC NREF AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* the same device as the follower's current sink
-XMBD VBPC VBPC AVSS AVSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* four times the follower's fixed sink, W/L 32 for a low gate voltage
+XMBD VBPC VBPC AVSS AVSS sky130_fd_pr__nfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
 .ends

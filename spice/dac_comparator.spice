@@ -31,19 +31,36 @@ XM1 D1 CALA AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=1000 l=4 ad=145 as=145 pd=10
 XM2 D2 CALA AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=1000 l=4 ad=145 as=145 pd=1020 ps=1020
 
 * cascodes
-* Standard-threshold devices at W/L 800 stay in weak inversion, so their gate needs to move
-* only about 0.1 V between 64 uA and 512 uA.
-XC1 E1 VC D1 AVDD sky130_fd_pr__pfet_01v8 w=800 l=1 ad=116 as=116 pd=816 ps=816
-XC2 E2 VC D2 AVDD sky130_fd_pr__pfet_01v8 w=800 l=1 ad=116 as=116 pd=816 ps=816
+* Standard-threshold devices at W/L 11400 stay in weak inversion, so their gate moves only
+* about 0.15 V between 64 uA and 512 uA. L of 0.35 puts their gate voltage where the follower
+* holds them and the mirror devices saturated at every corner. Four instances each, because a
+* kit device is at most 1000 um wide.
+XC1A E1 VC D1 AVDD sky130_fd_pr__pfet_01v8 w=1000 l=0.35 ad=290 as=290 pd=2000.58 ps=2000.58
+XC1B E1 VC D1 AVDD sky130_fd_pr__pfet_01v8 w=1000 l=0.35 ad=290 as=290 pd=2000.58 ps=2000.58
+XC1C E1 VC D1 AVDD sky130_fd_pr__pfet_01v8 w=1000 l=0.35 ad=290 as=290 pd=2000.58 ps=2000.58
+XC1D E1 VC D1 AVDD sky130_fd_pr__pfet_01v8 w=1000 l=0.35 ad=290 as=290 pd=2000.58 ps=2000.58
+XC2A E2 VC D2 AVDD sky130_fd_pr__pfet_01v8 w=1000 l=0.35 ad=290 as=290 pd=2000.58 ps=2000.58
+XC2B E2 VC D2 AVDD sky130_fd_pr__pfet_01v8 w=1000 l=0.35 ad=290 as=290 pd=2000.58 ps=2000.58
+XC2C E2 VC D2 AVDD sky130_fd_pr__pfet_01v8 w=1000 l=0.35 ad=290 as=290 pd=2000.58 ps=2000.58
+XC2D E2 VC D2 AVDD sky130_fd_pr__pfet_01v8 w=1000 l=0.35 ad=290 as=290 pd=2000.58 ps=2000.58
 
 * cascode gates follow the mirror gate
 * A fixed cascode bias cannot hold both the 64 uA and the 512 uA case in saturation at ff and
-* 85 C, where the lvt gate drive falls to 0.36 V. The follower sets VC about 0.78 V below
-* CALA at every corner and current, which keeps the main devices and the cascodes saturated.
-XFOL AVDD CALA VC AVSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 8 uA from the bias, the same device as its diode
-XFSK VC VBPC FS AVSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XFPS FS PDB AVSS AVSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 85 C, where the lvt gate drive falls to 0.36 V. The follower sets VC about 0.6 V below CALA,
+* and its current grows with the mirror current, so its gate voltage rises with the cascodes'
+* and the main devices keep their saturation margin from one unit to eight.
+* lvt, W/L 16, so that VC stays above 0.14 V at ss and -40 C with 512 uA
+XFOL AVDD CALA VC AVSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* 2 uA from the bias, a quarter of its diode, so the follower conducts with no cell current
+XFSK VC VBPC FS AVSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* a sixteenth of a mirror device, 4 uA at one unit and 32 uA at eight
+XM3 NP CALA AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
+* W/L 64 keeps the sink in weak inversion, saturated from 0.1 V at ss and -40 C
+XMNP NP NP NPS AVSS sky130_fd_pr__nfet_01v8 w=128 l=2 ad=37.12 as=37.12 pd=256.58 ps=256.58
+XNPS NPS PDB AVSS AVSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XFSP VC NP FS AVSS sky130_fd_pr__nfet_01v8 w=128 l=2 ad=37.12 as=37.12 pd=256.58 ps=256.58
+* W/L 107 drops under 5 mV with 34 uA
+XFPS FS PDB AVSS AVSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * non-overlapping chopper phases
 * Each phase waits for the other to reach the switch gates, so the two branches never
@@ -56,26 +73,28 @@ XN2A A2 CHOPB AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XN2B A2 P1 AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP2A N2 CHOPB AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XP2B A2 P1 N2 AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* both stages sized for about 0.2 pF of switch gates
+* the first stage for the second's gates, the second for about 1 pF of switch gates
 XD1N P1B A1 AVSS AVSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XD1P P1B A1 AVDD AVDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XE1N P1 P1B AVSS AVSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XE1P P1 P1B AVDD AVDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XE1N P1 P1B AVSS AVSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XE1P P1 P1B AVDD AVDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XD2N P2B A2 AVSS AVSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XD2P P2B A2 AVDD AVDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XE2N P2 P2B AVSS AVSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XE2P P2 P2B AVDD AVDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XE2N P2 P2B AVSS AVSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XE2P P2 P2B AVDD AVDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * chopper, CHOP low puts branch 1 on the diode side
-* The lvt side conducts at the high line voltages of ff and 85 C, the nfet side at ss and
-* -40 C, and together they drop about 50 mV at 512 uA.
-XS1AN E1 P1 CALA AVSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* The lvt nfet side conducts at the low line voltages of ss and -40 C, the lvt pfet side at
+* the high ones of ff and 85 C, and together they drop under 45 mV at 512 uA. Only the nfet is
+* wide, because the pfet's channel charge lands on CALB at each CHOP edge: a pfet of W/L 214
+* moved the offset at ff and 85 C from 40 nA to 200 nA.
+XS1AN E1 P1 CALA AVSS sky130_fd_pr__nfet_01v8_lvt w=300 l=0.15 ad=87 as=87 pd=600.58 ps=600.58
 XS1AP E1 P1B CALA AVDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XS1BN E1 P2 CALB AVSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XS1BN E1 P2 CALB AVSS sky130_fd_pr__nfet_01v8_lvt w=300 l=0.15 ad=87 as=87 pd=600.58 ps=600.58
 XS1BP E1 P2B CALB AVDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XS2BN E2 P1 CALB AVSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XS2BN E2 P1 CALB AVSS sky130_fd_pr__nfet_01v8_lvt w=300 l=0.15 ad=87 as=87 pd=600.58 ps=600.58
 XS2BP E2 P1B CALB AVDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XS2AN E2 P2 CALA AVSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XS2AN E2 P2 CALA AVSS sky130_fd_pr__nfet_01v8_lvt w=300 l=0.15 ad=87 as=87 pd=600.58 ps=600.58
 XS2AP E2 P2B CALA AVDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * reset of the integrating node
