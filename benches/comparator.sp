@@ -397,15 +397,11 @@ foreach size 1 8
     let mirror = vector(2)
     let mirror[0] = abs(@m.xcmp.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcmp.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
     let mirror[1] = abs(@m.xcmp.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcmp.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    let cascode = vector(8)
+    let cascode = vector(4)
     let cascode[0] = abs(@m.xcmp.xc1a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcmp.xc1a.msky130_fd_pr__pfet_01v8[vdsat])
     let cascode[1] = abs(@m.xcmp.xc1b.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcmp.xc1b.msky130_fd_pr__pfet_01v8[vdsat])
-    let cascode[2] = abs(@m.xcmp.xc1c.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcmp.xc1c.msky130_fd_pr__pfet_01v8[vdsat])
-    let cascode[3] = abs(@m.xcmp.xc1d.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcmp.xc1d.msky130_fd_pr__pfet_01v8[vdsat])
-    let cascode[4] = abs(@m.xcmp.xc2a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcmp.xc2a.msky130_fd_pr__pfet_01v8[vdsat])
-    let cascode[5] = abs(@m.xcmp.xc2b.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcmp.xc2b.msky130_fd_pr__pfet_01v8[vdsat])
-    let cascode[6] = abs(@m.xcmp.xc2c.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcmp.xc2c.msky130_fd_pr__pfet_01v8[vdsat])
-    let cascode[7] = abs(@m.xcmp.xc2d.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcmp.xc2d.msky130_fd_pr__pfet_01v8[vdsat])
+    let cascode[2] = abs(@m.xcmp.xc2a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcmp.xc2a.msky130_fd_pr__pfet_01v8[vdsat])
+    let cascode[3] = abs(@m.xcmp.xc2b.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcmp.xc2b.msky130_fd_pr__pfet_01v8[vdsat])
     let follower = vector(2)
     let follower[0] = abs(@m.xcmp.xfsk.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcmp.xfsk.msky130_fd_pr__nfet_01v8[vdsat])
     let follower[1] = abs(@m.xcmp.xfsp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcmp.xfsp.msky130_fd_pr__nfet_01v8[vdsat])

@@ -31,18 +31,15 @@ XM1 D1 CALA AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=1000 l=4 ad=145 as=145 pd=10
 XM2 D2 CALA AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=1000 l=4 ad=145 as=145 pd=1020 ps=1020
 
 * cascodes
-* Standard-threshold devices at W/L 11400 stay in weak inversion, so their gate moves only
-* about 0.15 V between 64 uA and 512 uA. L of 0.35 puts their gate voltage where the follower
-* holds them and the mirror devices saturated at every corner. Four instances each, because a
-* kit device is at most 1000 um wide.
-XC1A E1 VC D1 AVDD sky130_fd_pr__pfet_01v8 w=1000 l=0.35 ad=290 as=290 pd=2000.58 ps=2000.58
-XC1B E1 VC D1 AVDD sky130_fd_pr__pfet_01v8 w=1000 l=0.35 ad=290 as=290 pd=2000.58 ps=2000.58
-XC1C E1 VC D1 AVDD sky130_fd_pr__pfet_01v8 w=1000 l=0.35 ad=290 as=290 pd=2000.58 ps=2000.58
-XC1D E1 VC D1 AVDD sky130_fd_pr__pfet_01v8 w=1000 l=0.35 ad=290 as=290 pd=2000.58 ps=2000.58
-XC2A E2 VC D2 AVDD sky130_fd_pr__pfet_01v8 w=1000 l=0.35 ad=290 as=290 pd=2000.58 ps=2000.58
-XC2B E2 VC D2 AVDD sky130_fd_pr__pfet_01v8 w=1000 l=0.35 ad=290 as=290 pd=2000.58 ps=2000.58
-XC2C E2 VC D2 AVDD sky130_fd_pr__pfet_01v8 w=1000 l=0.35 ad=290 as=290 pd=2000.58 ps=2000.58
-XC2D E2 VC D2 AVDD sky130_fd_pr__pfet_01v8 w=1000 l=0.35 ad=290 as=290 pd=2000.58 ps=2000.58
+* Standard-threshold devices at W/L 6700 stay in weak inversion, so their gate moves only
+* about 0.15 V between 64 uA and 512 uA. L of 0.3 puts their gate voltage where the follower
+* holds them and the mirror devices saturated at every corner. Two folded instances each, as a
+* kit device is at most 1000 um wide; four at L of 0.35 added enough drain capacitance to E1
+* and E2 that each CHOP swap lost 40% of the charge on CALB and the offset sigma tripled.
+XC1A E1 VC D1 AVDD sky130_fd_pr__pfet_01v8 w=1000 l=0.3 ad=145 as=145 pd=1020 ps=1020
+XC1B E1 VC D1 AVDD sky130_fd_pr__pfet_01v8 w=1000 l=0.3 ad=145 as=145 pd=1020 ps=1020
+XC2A E2 VC D2 AVDD sky130_fd_pr__pfet_01v8 w=1000 l=0.3 ad=145 as=145 pd=1020 ps=1020
+XC2B E2 VC D2 AVDD sky130_fd_pr__pfet_01v8 w=1000 l=0.3 ad=145 as=145 pd=1020 ps=1020
 
 * cascode gates follow the mirror gate
 * A fixed cascode bias cannot hold both the 64 uA and the 512 uA case in saturation at ff and
