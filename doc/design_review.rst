@@ -102,3 +102,82 @@ that test where the part is not built yet.
      - dac_digital will have a BYPASS input and a READY output. Calibration starts when RST_N is
        released, the driver clock is gated and the outputs carry no code until READY rises.
      - The sequencer and its reset test, not built yet.
+
+Review of the first cut
+-----------------------
+
+The first cut was read at its landing with the records of a clean-clone CI run. The findings below
+were taken into the design. The last column names the test or run that covers each one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 12 25 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - R13
+     - Pass 3 wrote PWL times with four digits. Past 10 us each 100 ps edge fell onto its step,
+       ngspice only warned, and the solver settled the eighth decision at ff_hot sample 1, which
+       was the cmp_pairs miss.
+     - blocks cmp_pairs
+     - Times are written at twelve digits, the writer refuses times that do not strictly increase,
+       and a pass fails on any ngspice warning, on a read outside the record and on a read within
+       5 ns of a latch edge.
+     - tests/test_function.py checks the writer past 10 us and a read past the record. cmp_pairs
+       at every corner and sample.
+   * - R14
+     - The pair differences of pass 3 came from pass 1 readings taken 20 ns to 30 ns after a step,
+       about 64 nA low a unit, while the firm pairs sat 5 nA to 114 nA above the floor.
+     - margin
+     - Pass 3 reads the currents of CALA and CALB at the end of each reset, judges each answer
+       against the sign of that difference and prints it with pair_margin_na.
+     - Pass 3 of the function bench. tests/test_function.py checks the judging for both signs and
+       counts a tie as an error.
+   * - R15
+     - While the comparator decided, every EN was low, so 1 to 16 cells conducted against 31 in
+       operation, and a row rail's drop moved a ranked cell by up to 0.7%.
+     - blocks inl
+     - Every cell not under comparison stays enabled with D low and conducts into OUTN. The drawn
+       row rails keep any two sources within 28 uV at full current, and dac_core carries each row
+       as one resistor.
+     - Pass 3 and the comparator benches run in that state. The rail calculation is in
+       doc/design_notes.rst. The row_ground_spread row of the bias bench.
+   * - R16
+     - The LSB diode and the unit replica sensed the bias ground, 0.21 mV away from the array
+       grounds, about -0.15% of LSB gain error that a bias bench on node 0 could not see.
+     - margin, dnl
+     - dac_bias takes the array grounds on the sense pins AVSSM and AVSSL, and the bias bench uses
+       dac_core's ground network.
+     - The lsb_gain row, -0.1% to 0.1% at every corner.
+   * - R17
+     - At eight units the comparator's follower sink, cascodes and chopper switches ran out of
+       headroom at ss_cold, and mirror M1 sat at the edge of saturation at ff_hot. The consistency
+       rows stayed green because the integrator kept its sign.
+     - margin
+     - The mirror, cascodes, follower and chopper are resized, and the comparator bench prints
+       each margin.
+     - Rows of the project's own hold each margin at 50 mV or more at every corner and at the
+       crossed corners of signoff/crossings.toml.
+   * - R18
+     - The dead-cell case and the bias bench ran under no row, and the margins were only printed.
+     - coverage
+     - Rows of the project's own in signoff/dac.toml run them at every corner.
+     - The dead_cell, lsb_gain, row_ground_spread and margin rows.
+   * - R19
+     - No test imported the function bench or model/transfer.py, so group_bit off by one left every
+       test green.
+     - coverage
+     - Known-answer tests of the bench's own code, importing the real functions.
+     - tests/test_function.py, where code 512 must turn on exactly the G16 cells, an inverted Q
+       threshold and swapped decoding must fail, and a tie counts as a pair error.
+   * - R20
+     - The driver moved an incoming cell onto OUTP about 40 ps before an outgoing one left it, and
+       the mid-scale carry glitched by -124 to -331 LSB peak and 5.5 to 15.5 pV s.
+     - blocks sfdr
+     - Each driver's two switch paths leave a slave of two equal gates, each fed by its own
+       inverter, so incoming and outgoing cells hand over their current together.
+     - The settle bench prints glitch_pvs, and the glitch row holds it at 1.5 pV s or less at every
+       corner at -40 C and 85 C.
