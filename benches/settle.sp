@@ -12,7 +12,7 @@ RIREF iref avdd 10meg
 VCLK clk_source 0 pulse(0 {vdd} 2.5n 100p 100p 4.9n 10n)
 RCLK clk_source clk 50
 
-* 511 and 512 held four cycles each, launched just after the rising edge
+* 511 and 512 held four cycles each, launched just after the rising edge, one step each way
 VUPPER upper 0 pulse(0 {vdd} 102.8n 100p 100p 39.9n 80n)
 VLOWER lower 0 pulse({vdd} 0 102.8n 100p 100p 39.9n 80n)
 VHIGH high 0 {vdd}
@@ -31,7 +31,7 @@ CPADN outn 0 2p
 .options reltol=1e-5 abstol=1e-12 vntol=1e-6 chgtol=1e-12 klu bypass=1
 .control
 save v(outp) v(outn) v(clk) v(upper)
-tran 1n 270n 0 0.1n
+tran 1n 190n 0 0.1n
 let differential = v(outp) - v(outn)
 wrdata settle.txt differential v(clk) v(upper)
 .endc

@@ -54,8 +54,10 @@ Normal operation
 code_map registers D, EN and L on the rising edge of CLK. dac_clock buffers CLK to the 41 driver
 latches, and each dac_driver captures its data on the falling edge, which leaves half a clock period
 of setup and hold between the logic and the drivers. A driver with EN low holds both of its switches
-off. The switch drivers cross high, so a cell is never left without a path while EN is high. An MSB
-cell in group G(2^k) follows code bit 5+k and LSB bit k follows code bit k.
+off. The switch drivers cross high, so a cell is never left without a path while EN is high, and the
+two switch paths of every driver leave its slave latch at the same moment, so an incoming and an
+outgoing cell hand over their current together at a major carry. An MSB cell in group G(2^k) follows
+code bit 5+k and LSB bit k follows code bit k.
 
 Before calibration the fixed map takes G16 from cells 0 to 15, G8 from 16 to 23, G4 from 24 to 27,
 G2 from 28 and 29 and G1 from cell 30, and leaves cells 31 to 35 off. The cell numbers follow the
@@ -64,8 +66,10 @@ common-centroid grid of dac_msb_array.
 Calibration
 -----------
 
-During calibration CKEN is low, every EN is low and CA and CB route the two groups under comparison
-to CALA and CALB. Each comparison is decided twice, first with group A on CALA and then with group
+During calibration CKEN is low. Every cell not under comparison stays enabled with D low, so it
+conducts into OUTN and loads the array ground as in operation, while the cells under comparison have
+EN low and CA or CB route them to CALA and CALB. EN acts after the driver latch, so this state needs
+no clock once D low has been latched. Each comparison is decided twice, first with group A on CALA and then with group
 B on CALA. A decision d reads "the CALA side is larger". A is greater on (1, 0), B is greater on
 (0, 1), and any other pair is a tie, which counts as not greater. The search ranks the 36 cells,
 trims five, and folds the kept 31 four times. It takes 174 to 207 comparisons in the logic bench's
@@ -74,8 +78,9 @@ trials.
 The comparator decides one pair in 750 ns, with the times below counted from the moment CA and CB
 select the pair. PD must fall at least 0.5 us before the first decision, because the mirror gate
 takes about 0.4 us to settle after power-up. A comparison takes two decisions, so a search of 174
-to 207 comparisons lasts 0.26 ms to 0.31 ms. The function bench holds reset for 400 ns and takes
-1 us a decision.
+to 207 comparisons lasts 0.26 ms to 0.31 ms. The dead-cell case runs exactly this timing at every
+corner, after a cell whose gate is grounded, and the comparator bench keeps the same times after the
+release of reset. Pass 3 of the function bench holds reset for 400 ns and takes 1 us a decision.
 
 .. list-table::
    :header-rows: 1
