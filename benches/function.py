@@ -33,18 +33,18 @@ EDGE_GUARD = 5e-9
 READ_GUARD = 6e-9
 
 # Each pass starts from an operating point already in its first state, because the logic sources
-# hold that state from time zero, and the first state is clocked in at once. A code held from the
-# load at full scale moved by 360 nA between 30 ns and 3 us and by no more than the solver's
-# scatter of about 100 nA after 300 ns, so the first reading waits 0.5 us.
+# hold that state from time zero, and the first state is clocked in at once. The clock then rests
+# for 2.5 us, because the bias filters need about 13 time constants to settle to 10 ppm; a rest of
+# 0.5 us left a drift that put the summed cells of pass 1b 170 ppm low at ss_cold.
 LOAD_AT = 1e-9
-FIRST_STEP = 0.5e-6
+FIRST_STEP = 2.5e-6
 
 # Passes 1b and 2 average 50 ns of each code at reltol 3e-6, because at 1e-5 the bias lines are
-# solved only to about 9 uV and a reading scatters by about 100 ppm. A step of one or two cells,
-# as in pass 1b, settled within the scatter of 3 nA in 30 ns, so pass 1b reads 40 ns to 90 ns after
-# the step; a staircase step that moves up to 31 cells left a tail of about 150 ppm that decays
-# over some 200 ns, so pass 2 reads 150 ns to 200 ns after it.
-CELL_TIMING = dict(hold=111e-9, window=50e-9, reltol=3e-6)
+# solved only to about 9 uV and a reading scatters by about 100 ppm. A staircase step that moves up
+# to 31 cells left a tail of about 150 ppm that decays over some 200 ns, so both passes read 150 ns
+# to 200 ns after the step. Pass 1b read 40 ns to 90 ns after its steps of one or two cells was
+# enough at tt, but left its summed cells about 170 ppm low at ss_cold.
+CELL_TIMING = dict(hold=221e-9, window=50e-9, reltol=3e-6)
 STAIRCASE_TIMING = dict(hold=221e-9, window=50e-9, reltol=3e-6)
 
 # Pass 1 holds each pair of cells on the lines for 250 ns, because after a pair of single cells

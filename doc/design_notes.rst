@@ -46,6 +46,12 @@ with the comparator in reset, at reltol 1e-5, within 15 nA of pass 1b. Pass 3 st
 calibration lines, and its first line readings drifted by up to 85 nA over 1.5 us, so the first pair
 now sits on the lines from time zero.
 
+A faster function bench held each pass 1b reading 111 ns and rested only 0.5 us before the first
+reading. At tt the model still agreed within 0.09 LSB, but at ss_cold the summed cells came out
+170 ppm low and the agreement grew with the code to 0.18 LSB at code 1023. The 2.5 us rest alone
+brought it to 0.16 LSB, and reading pass 1b 150 ns to 200 ns after each step, as pass 2 does, to
+0.07 LSB.
+
 Settling measurement
 --------------------
 

@@ -73,8 +73,8 @@ that test where the part is not built yet.
        next pair with a few microamperes of error.
      - margin
      - The comparator holds reset for the slew plus seven time constants of the built mirror.
-     - A comparator case deck with one cell's gate grounded, listed in signoff/pending until it is
-       built.
+     - tests/cases/comparator_dead_cell.sp, run at every corner by the dead_cell row, decides a
+       +-500 nA pair after a cell with its gate grounded.
    * - R9
      - A systematic LSB gain error of 2% at ss_cold steps every 32-code boundary by 0.62 LSB, while
        model trials centred on zero gain error still pass dnl.
