@@ -98,6 +98,25 @@ release of reset. Pass 3 of the function bench holds reset for 400 ns and takes 
    * - 740 ns
      - CMPCLK falls, Q holds until the next decision sets it
 
+MSB array layout
+----------------
+
+dac_msb_array is drawn by layout/dac_msb_array.tcl from the kit's device generators in Magic, and
+`make layout` writes its GDS into build/layout. The 52 cells, 36 unit cells and 16 replicas, sit on
+an 8 by 7 grid without its corners in the order of the schematic, so that each fixed-map group is
+symmetric about the centre, and 38 dummy cells ring the grid. The array measures 157.2 um by
+133.2 um (20,939 um2), and each cell 12.0 um by 14.8 um.
+
+Each grid row has its own met4 source rail, labelled AVSSR0 to AVSSR6 at both edges, and the p-taps
+of every cell sit on AVSS alone. dac_core joins the rows through one resistor a row, 0.356 ohm for
+rows 0 and 6 and 0.282 ohm for the others, because the extraction holds capacitance only. The
+switch gates of each cell are labelled on a met3 pad over the cell, where the driver wiring lands
+from above.
+
+.. image:: msb_array.png
+
+The plot is drawn by layout/plot_layout.py from the GDS.
+
 Results
 -------
 

@@ -5,7 +5,8 @@ scale into a differential pair of 50 ohm loads. The five upper bits come from 36
 cells of 64 uA. At every power-up a current comparator ranks the cells, keeps the 31 nearest the
 median and folds them four times into binary groups of 16, 8, 4, 2 and 1 units, so the linearity
 comes from calibration and not from cell area. A plain 5-bit binary array of 2 uA units completes
-the converter.
+the converter. The MSB array is drawn in Magic and every converter bench simulates its extracted
+netlist, while the other blocks are still transistor schematics.
 
 ```
  CODE[9:0]  CLK                                        AVDD    AVDD
@@ -71,21 +72,27 @@ Build everything from source and run the tests and the sign-off, as CI does:
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine, together with ngspice,
-Icarus Verilog 13, Yosys with read_slang, GNU make and Python 3 with numpy, pytest and matplotlib.
-`signoff run signoff/dac.toml` simulates every bench at the corners and mismatch samples of
-signoff/dac.limits.toml, the specification's limits, and prints one verdict. Only SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that every failure stands in signoff/pending, which lists each unmet
-row and each part not yet built.
+Icarus Verilog 13, Yosys with read_slang, Magic, Netgen, GNU make and Python 3 with numpy, pytest
+and matplotlib. Each configuration in signoff/ gets one `signoff run` and one verdict. Only SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending, which lists
+each unmet row and each part not yet built.
+
+| Configuration | Kind | What it judges |
+|---|---|---|
+| signoff/dac.toml | models | every bench at the corners and mismatch samples of signoff/dac.limits.toml, the specification's limits, with the MSB array extracted, and the rows of the project's own |
+| signoff/dac_msb_array.toml | analog | DRC, LVS and extraction of the drawn MSB array, and its full-scale current alone |
+| signoff/crossings.toml | models | the short benches at six crossed corners of process, supply, temperature and passives |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| spice/ | one SPICE subcircuit for each analog block, and dac_core, which joins them |
+| spice/ | one SPICE subcircuit for each analog block, and dac_core, which joins them with the estimated wires and the ground network |
+| layout/ | the Magic script that draws the MSB array, and the plot of its layout |
 | rtl/ | the calibration search and the code map in SystemVerilog |
 | model/ | the Python reference of the search and the transfer curve |
 | benches/ | ngspice decks and the scripts that run or read them |
 | tb/ | the Icarus benches of the logic |
-| tests/ | pytest tests of the measurement code and the model, with their inputs in tests/cases |
+| tests/ | pytest tests of the measurement code, the function bench and the model, with their inputs in tests/cases and the planted faults in tests/faults |
 | doc/ | datasheet, design review and design notes |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
