@@ -101,15 +101,17 @@ XRN CALB RSTI CALA AVSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.
 XRP CALB RSTB CALA AVDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * integration capacitor
-* 5 pF keep CALB within about 0.15 V of CALA with 2 uA and four sigma of mirror mismatch,
-* and put 1 mV of preamp offset at 10 nA over the 500 ns integration.
+* 5 pF keep CALB within about 0.15 V of CALA with 2 uA and four sigma of mirror mismatch.
+* With the cascode drains and the chopper on CALB, 500 nA move it 19 to 24 mV over the 500 ns
+* integration, so 1 mV of preamp offset is 21 to 26 nA.
 XCX CALB AVSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * preamp
-* 20 um2 per input for about 1.5 mV offset, lvt so that CALA down to 0.75 V leaves the tail
-* in saturation
-XPA1 PAN CALB TAIL AVSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPA2 PAP CALA TAIL AVSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 80 um2 per input at W/L 20 for about 0.75 mV of offset, which the integrator's gain puts near
+* 20 nA; over 20 um2 they took the eight-unit offset sigma at ff and 85 C from 135 nA to 63 nA.
+* lvt so that CALA down to 0.75 V leaves the tail in saturation.
+XPA1 PAN CALB TAIL AVSS sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XPA2 PAP CALA TAIL AVSS sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * about 28 kohm, 0.55 V at 20 uA, for a gain of 7 to 10
 XRL1 AVDD PAN AVSS sky130_fd_pr__res_high_po_1p41 l=120
 XRL2 AVDD PAP AVSS sky130_fd_pr__res_high_po_1p41 l=120
