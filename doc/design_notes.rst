@@ -169,6 +169,18 @@ the threshold. A 0.2 pF MIM capacitor on each preamp output fixed it.
 A NAND set-reset latch loaded the StrongARM outputs unequally depending on its state, about 10 mV of
 latch offset. Equal inverters on both outputs and a symmetric NOR latch replaced it.
 
+With a fixed 8 uA the cascode follower kept its gate-source voltage while the cascodes needed more
+with the cell current, so at eight units its sink collapsed at ss_cold and mirror M1 fell 33 mV into
+triode at ff_hot. The follower's current now follows the mirror current through a sixteenth-size copy
+of the mirror device, and the cascodes are wide and short. Four cascode instances at L 0.35 lost about
+40% of the charge on CALB at each CHOP swap and tripled the offset, so two folded instances at L 0.3
+are used. A wide chopper pfet moved the ff_hot offset from 40 nA to 200 nA, and with a wider nfet as
+well it gave three dead-cell errors at ff_hot, so only the lvt nfet side of the chopper is wide.
+
+The resized cascodes lowered the integrator gain to 19 mV to 24 mV for 500 nA, so the 20 um2 preamp
+inputs set most of the comparator offset, whose sigma at eight units reached 135 nA at ff_hot. Inputs
+of 80 um2 at the same W/L brought it to 63 nA.
+
 In the ngspice control language ">" redirects output, so a comparison written with it wrote a file
 and corrupted the decoded answers. The decks use "gt".
 

@@ -1,6 +1,10 @@
 comparator after a dead cell
 .include ../../spice/dac_core.spice
 
+* The dead cell is a cell of its own beside the array, whose extracted netlist holds no cell
+* subcircuit, so the cell's schematic is read here.
+.include ../../spice/dac_cell_msb.spice
+
 * A cell with its gate grounded is decided just before each +-500 nA pair, once on the
 * diode side and once on the integrating side, in one transient with the full decision
 * timing. Pairs are cells 0 and 1 of the array, and the trim is set from their measured
