@@ -120,8 +120,11 @@ The plot is drawn by layout/plot_layout.py from the GDS.
 Results
 -------
 
-The figures below come from `signoff run signoff/dac.toml` as CI runs it, on the transistor
-schematics with junction areas and the estimated wire loads of dac_core. No block is drawn yet.
+The figures below come from one clean-clone CI run of this revision, `signoff run` on each
+configuration in signoff/. In the converter benches the MSB array is the netlist extracted from its
+layout, with wiring capacitance, and every other block is its transistor schematic with junction
+areas and the estimated wires and ground network of dac_core. The bias bench alone uses the array's
+schematic.
 
 .. list-table::
    :header-rows: 1
@@ -133,9 +136,9 @@ schematics with junction areas and the estimated wire loads of dac_core. No bloc
      - ff_hot
    * - full_scale (mA)
      - 1.8432 to 2.2528
-     - 2.049
+     - 2.047
      - 2.045
-     - 2.048
+     - 2.052
    * - cmp_unit and cmp_group, 10 samples
      - 1
      - 1
@@ -143,84 +146,228 @@ schematics with junction areas and the estimated wire loads of dac_core. No bloc
      - 1
    * - cmp_noise_unit (nA), estimate from .noise
      - 166.6
-     - 21.0
-     - 22.6
+     - 20.9
+     - 22.5
      - 19.6
    * - cmp_noise_group (nA), estimate from .noise
      - 666.6
-     - 57.6
-     - 62.1
-     - 53.6
+     - 57.7
+     - 62.2
+     - 54.1
    * - settle (ns), worst of -40 C and 85 C
      - 8
-     - 1.38
-     - 1.67
-     - 1.22
+     - 1.09
+     - 1.43
+     - 0.93
+   * - glitch (pV s), worst of -40 C and 85 C
+     - 1.5
+     - 0.24
+     - 0.34
+     - 0.17
    * - power (mW)
      - 10
-     - 6.39
+     - 6.57
      - not run
      - not run
    * - agreement (LSB), 2 samples
      - 0.25
-     - 0.082 and 0.102
-     - 0.079 and 0.104
-     - 0.084 and 0.054
+     - 0.036 and 0.071
+     - 0.074 and 0.080
+     - 0.078 and 0.060
    * - cmp_pairs, 2 samples
      - 0
      - 0 and 0
      - 0 and 0
-     - 1 and 0
+     - 0 and 0
+   * - lsb_gain (%)
+     - -0.1 to 0.1
+     - -0.018
+     - -0.096
+     - 0.080
+   * - row_ground_spread (uV)
+     - 500
+     - 36
+     - 36
+     - 36
+   * - comparator margins, mirror, cascode, follower, chopper (mV), worst of 10 samples
+     - 50
+     - 148, 204, 303, 81
+     - 210, 383, 70, 86
+     - 84, 54, 529, 55
+   * - dead_cell errors
+     - 0
+     - 0
+     - 0
+     - 0
 
-The comparator bench of the same run measured input offsets from -66 nA to 51 nA at one unit (30 nA
-rms) and from -78 nA to 47 nA at eight units (39 nA rms) over its 30 runs, against design targets of
-50 nA and 200 nA sigma. The one pair error at ff_hot is a tie on a pair 614 nA apart in the last
-decision of pass 3, whose cause is not found yet, and cmp_pairs stands in signoff/pending. The logic bench ran 303
-cases, 243 searches and 60 code maps of 64 codes, with no failure.
+The comparator bench of the same run measured input offsets from -74 nA to 74 nA at one unit (36 nA
+to 39 nA rms at each corner) and from -109 nA to 141 nA at eight units (38 nA to 60 nA rms), against
+design targets of 50 nA and 200 nA sigma. Its offset search moves in steps of 7.8 nA at one unit and
+31 nA at eight. In pass 3 of the function bench the four firm pairs of each run were single units
+measured 494 nA to 665 nA apart on the calibration lines, and every one was decided correctly. The
+logic bench ran 303 cases, 243 searches and 60 code maps of 64 codes, with no failure.
 
-Simulation cost
+signoff/dac_msb_array.toml found no DRC error in the kit's KLayout deck or in Magic's full rules, an
+LVS match of 312 devices, and a full-scale current of 2.048 mA to 2.051 mA from 32 extracted cells
+alone at the three corners. The planted faults were each caught: the crossed calibration routing by
+LVS, the cascode gates on VBN by full_scale and the fold pairing by the logic bench.
+
+Crossed corners
 ---------------
 
-The wall time of each bench in that run, summed over its runs while up to eight runs shared eight
-cores, is given below. Each whole-circuit ngspice process takes about 1.5 GB, so the function bench
-runs its passes one after another.
+signoff/crossings.toml runs the short benches at six corners that cross process, supply,
+temperature and passives. Every row was met in the same CI run, with the worst figures below.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
+   * - Corner
+     - Process, supply, temperature, passives
+   * - ss_hot_low
+     - ss, 1.71 V, 85 C, nominal
+   * - ff_cold_high
+     - ff, 1.89 V, -40 C, nominal
+   * - ff_hot_low
+     - ff, 1.71 V, 85 C, nominal
+   * - ss_cold_high
+     - ss, 1.89 V, -40 C, nominal
+   * - ff_hot_passive_high
+     - ff, 1.89 V, 85 C, resistors and capacitors high
+   * - ss_cold_passive_low
+     - ss, 1.71 V, -40 C, resistors and capacitors low
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst over the crossings
+   * - full_scale (mA)
+     - 1.8432 to 2.2528
+     - 2.045 (ss_cold_passive_low)
+   * - cmp_unit and cmp_group, 2 samples
+     - 1
+     - 1
+   * - cmp_noise_unit and cmp_noise_group (nA)
+     - 166.6 and 666.6
+     - 22.7 and 63.0 (ss_cold_high)
+   * - settle (ns)
+     - 8
+     - 1.08 (ss_cold_passive_low)
+   * - glitch (pV s)
+     - 1.5
+     - 0.42 (ss_hot_low)
+   * - lsb_gain (%)
+     - -0.1 to 0.1
+     - -0.096 (ss_cold_passive_low)
+   * - comparator margins, mirror, cascode, follower, chopper (mV)
+     - 50
+     - 68 (ff_hot_low), 55, 74 and 55 (ff_hot_passive_high, ss_cold_passive_low)
+   * - bias replica margin (V)
+     - 0.05
+     - 0.121 (ss_hot_low)
+
+Before the comparator was resized, its margins failed at every crossing, the chopper drop at all
+six, the mirror at ff_hot_low (-58 mV) and the follower sink at ss_cold_passive_low (-26 mV). The
+other blocks met their rows at every crossing before and after.
+
+Simulation cost
+---------------
+
+The time of each bench in that run is given below, summed over its runs from the moment each deck
+was written to the end of its last file, while up to eight runs shared eight cores. The function
+bench prints the CPU time of each pass, 2.0 min to 2.5 min for pass 1, 7.7 min to 8.4 min for pass
+1b, 6.2 min to 6.8 min for pass 2 and 3.6 min to 4.2 min for pass 3 in that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Bench
      - Runs
-     - Summed wall time
+     - Summed time
      - Longest run
-   * - function
+   * - dac
+     - function
      - 6
-     - 120.5 min
-     - 20.9 min
-   * - comparator
+     - 124.9 min
+     - 21.8 min
+   * - dac
+     - comparator
      - 30
-     - 38.6 min
-     - 1.4 min
-   * - settle
+     - 118.3 min
+     - 4.6 min
+   * - dac
+     - settle
      - 6
-     - 21.7 min
+     - 22.1 min
+     - 3.9 min
+   * - dac
+     - dead_cell
+     - 3
+     - 6.8 min
+     - 2.4 min
+   * - dac
+     - power
+     - 1
+     - 4.8 min
+     - 4.8 min
+   * - dac
+     - full_scale
+     - 3
+     - 2.7 min
+     - 1.0 min
+   * - dac
+     - bias
+     - 3
+     - 2.7 min
+     - 0.9 min
+   * - dac
+     - comparator_noise
+     - 3
+     - 1.7 min
+     - 0.6 min
+   * - dac
+     - logic
+     - 1
+     - 0.6 min
+     - 0.6 min
+   * - crossings
+     - comparator
+     - 12
+     - 29.6 min
+     - 4.5 min
+   * - crossings
+     - settle
+     - 6
+     - 18.5 min
+     - 3.3 min
+   * - crossings
+     - full_scale
+     - 6
+     - 5.3 min
+     - 1.0 min
+   * - crossings
+     - comparator_noise
+     - 6
      - 3.7 min
-   * - power
-     - 1
-     - 3.4 min
-     - 3.4 min
-   * - full_scale
+     - 1.7 min
+   * - crossings
+     - bias
+     - 6
+     - 2.2 min
+     - 0.5 min
+   * - dac_msb_array
+     - msb_array
      - 3
-     - 2.0 min
-     - 0.7 min
-   * - logic
-     - 1
-     - 0.8 min
-     - 0.8 min
-   * - comparator_noise
-     - 3
-     - 0.7 min
-     - 0.3 min
+     - 0.1 min
+     - 0.1 min
 
-The whole CI run, with the build, the tests and the planted logic fault, took about 31 minutes on
-eight cores.
-
+The configurations took 8.1 min (crossings), 41 min (dac, with its two planted faults) and 1 min
+(dac_msb_array, with DRC, LVS, extraction and its fault), and the whole CI run 50.7 minutes on eight
+cores, over the 30 minutes aimed at. The summed time of all runs is about 345 min. A comparator run
+that took about 4 min with eight runs sharing the machine took 3.1 min of CPU with two runs on an
+idle machine, so the whole run needs about 270 CPU minutes, and on two cores it would take about
+135 minutes, over the 120 allowed. A run on two cores was not made. Fourteen of the 22 decisions of
+each comparator run belong to its offset search, which no row judges, and the settle runs of the
+crossings add about 15 CPU minutes, so those two are the first places to cut.

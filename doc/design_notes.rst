@@ -35,23 +35,6 @@ The cost of a pass grows with clock edges, not with simulated time, so the funct
 code once per 30 ns clock cycle and reads each level in the last 10 ns before the next capture. The
 settle and power decks still clock the converter at 100 MHz.
 
-Pass 3 wrote PWL times with four digits, so past 10 us each 100 ps edge fell onto its step, ngspice
-only warned, and one decision at ff_hot was settled by the solver (the cmp_pairs miss of the first
-cut). Times are now written at twelve digits, the writer refuses times that do not strictly
-increase, and any ngspice warning fails the pass.
-
-Pass 1 read each cell on OUTP at reltol 1e-4, which put the pair differences of pass 3 up to 280 nA
-away from what the calibration lines carry. It now reads the cells two at a time on CALA and CALB
-with the comparator in reset, at reltol 1e-5, within 15 nA of pass 1b. Pass 3 started with empty
-calibration lines, and its first line readings drifted by up to 85 nA over 1.5 us, so the first pair
-now sits on the lines from time zero.
-
-A faster function bench held each pass 1b reading 111 ns and rested only 0.5 us before the first
-reading. At tt the model still agreed within 0.09 LSB, but at ss_cold the summed cells came out
-170 ppm low and the agreement grew with the code to 0.18 LSB at code 1023. The 2.5 us rest alone
-brought it to 0.16 LSB, and reading pass 1b 150 ns to 200 ns after each step, as pass 2 does, to
-0.07 LSB.
-
 Settling measurement
 --------------------
 
@@ -75,6 +58,23 @@ ratio within 60 ppm.
 
 Run-to-run scatter of the readings stays near 100 ppm of the output current with reltol at 1e-5,
 because a bias line near 0.85 V is only solved to about 9 uV.
+
+Pass 3 wrote PWL times with four digits, so past 10 us each 100 ps edge fell onto its step, ngspice
+only warned, and one decision at ff_hot was settled by the solver (the cmp_pairs miss of the first
+cut). Times are now written at twelve digits, the writer refuses times that do not strictly
+increase, and any ngspice warning fails the pass.
+
+Pass 1 read each cell on OUTP at reltol 1e-4, which put the pair differences of pass 3 up to 280 nA
+away from what the calibration lines carry. It now reads the cells two at a time on CALA and CALB
+with the comparator in reset, at reltol 1e-5, within 15 nA of pass 1b. Pass 3 started with empty
+calibration lines, and its first line readings drifted by up to 85 nA over 1.5 us, so the first pair
+now sits on the lines from time zero.
+
+A faster function bench held each pass 1b reading 111 ns and rested only 0.5 us before the first
+reading. At tt the model still agreed within 0.09 LSB, but at ss_cold the summed cells came out
+170 ppm low and the agreement grew with the code to 0.18 LSB at code 1023. The 2.5 us rest alone
+brought it to 0.16 LSB, and reading pass 1b 150 ns to 200 ns after each step, as pass 2 does, to
+0.07 LSB.
 
 Driver size
 -----------
@@ -102,6 +102,14 @@ its gate loaded M2, which moved the input of the other path's inverter, and at -
 cells still handed over their current 25 ps after the incoming ones (2.7 pV s). Each slave gate now
 has an inverter of its own, and the skew of a two-cell deck fell to about 1 ps. The 36-transistor
 driver brought the glitch at tt to 0.22 pV s at -40 C and 0.24 pV s at 85 C.
+
+CI time
+-------
+
+The resized comparator bench costs 3.1 CPU minutes a run, about twice the first cut's, and the
+crossed corners add about 60 minutes of run time. The whole CI run took 50.7 minutes on eight cores
+and needs about 270 CPU minutes, which would take about 135 minutes on two, over the 120 allowed.
+Fourteen of the 22 decisions of each comparator run belong to its offset search, which no row judges.
 
 Drawn MSB array
 ---------------

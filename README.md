@@ -27,35 +27,53 @@ netlist, while the other blocks are still transistor schematics.
 
 ## Results
 
-Every figure below comes from the CI run of `signoff run signoff/dac.toml` on the transistor schematics, with
-junction areas and the estimated wire loads of spice/dac_core.spice, at the corners tt (1.8 V,
-27 C), ss_cold (1.71 V, -40 C) and ff_hot (1.89 V, 85 C). Rows with samples use the mismatch
-models with fixed seeds. The logic figures come from the Icarus bench of the same run.
+Every figure below comes from one clean-clone CI run of this revision (`bash .ci/run`, which runs
+`signoff run` on each configuration in signoff/). In the converter benches the MSB array is the
+netlist extracted from its layout by Magic, with wiring capacitance, and every other block is its
+transistor schematic with junction areas and the estimated wires and ground network of
+spice/dac_core.spice. The locked corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C) and ff_hot
+(1.89 V, 85 C). Rows with samples use the mismatch models with fixed seeds. The logic figures come
+from the Icarus bench of the same run.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
-| full_scale | 1.8432 to 2.2528 mA | 2.045 to 2.049 mA | three corners, schematic |
-| cmp_unit, cmp_group | consistent in both orders | 1 in all 30 runs | three corners, 10 samples, schematic |
-| cmp_noise_unit | at most 166.6 nA | 19.6 to 22.6 nA | three corners, schematic, estimate from .noise |
-| cmp_noise_group | at most 666.6 nA | 53.6 to 62.1 nA | three corners, schematic, estimate from .noise |
-| settle | at most 8 ns | 1.19 to 1.67 ns | three corners at -40 C and 85 C, schematic |
-| power | at most 10 mW | 6.39 mW | tt, schematic |
-| function_tt | at most 0.25 LSB | 0.082 and 0.102 LSB | tt, 2 samples, schematic against the model |
-| agreement | at most 0.25 LSB | 0.054 to 0.104 LSB | three corners, 2 samples, schematic against the model |
-| cmp_pairs | 0 errors | 0 at tt and ss_cold, 1 at ff_hot sample 1 (open) | three corners, 2 samples, schematic |
+| full_scale | 1.8432 to 2.2528 mA | 2.045 to 2.052 mA | three corners, extracted array |
+| cmp_unit, cmp_group | consistent in both orders | 1 in all 30 runs | three corners, 10 samples, extracted array |
+| cmp_noise_unit | at most 166.6 nA | 19.6 to 22.5 nA | three corners, estimate from .noise |
+| cmp_noise_group | at most 666.6 nA | 54.1 to 62.2 nA | three corners, estimate from .noise |
+| settle | at most 8 ns | 0.91 to 1.43 ns | three corners at -40 C and 85 C, extracted array |
+| power | at most 10 mW | 6.57 mW | tt, extracted array |
+| function_tt | at most 0.25 LSB | 0.036 and 0.071 LSB | tt, 2 samples, extracted array against the model |
+| agreement | at most 0.25 LSB | 0.036 to 0.080 LSB | three corners, 2 samples, extracted array against the model |
+| cmp_pairs | 0 errors | 0 in all 6 runs | three corners, 2 samples, extracted array |
 | logic_bench, logic_cases | 0 failures, at least 200 cases | 0 failures in 303 cases | RTL against the Python model |
 | inl, dnl, sfdr | 0.5 LSB, 0.5 LSB, 62 dBc | not built | the error model bench is pending |
 | reset, route, setup_slack, hold_slack | 0, 0, 0 ns, 0 ns | not built | the sequencer, top logic and flow are pending |
 
+Rows of the project's own hold the findings of the design review at the same corners.
+
+| Row | Limit | Result | Where |
+|---|---|---|---|
+| glitch | at most 1.5 pV s | 0.12 to 0.34 pV s | three corners at -40 C and 85 C, extracted array |
+| lsb_gain | -0.1% to 0.1% | -0.096% to 0.080% | three corners, schematic |
+| row_ground_spread | at most 500 uV | 36 uV | three corners, schematic with dac_core's ground network |
+| cmp_margin_mirror, cascode, follower, chopper | at least 50 mV each | 84, 54, 70 and 55 mV at their worst | three corners, 10 samples, extracted array |
+| dead_cell | 0 errors | 0 | three corners, extracted array |
+| dac_msb_array DRC, LVS | 0 errors, match | 0 errors, match | signoff/dac_msb_array.toml, extracted array alone |
+| dac_msb_array full_scale | 1.8432 to 2.2528 mA | 2.048 to 2.051 mA | three corners, extracted array alone |
+| crossed corners | the rows above | every row met | six crossings in signoff/crossings.toml, schematic |
+
 ![staircase](doc/staircase.png)
 
-The plot shows the 32-code staircase of tt sample 1 from that CI run, measured on the transistors in
-pass 2 of the function bench and predicted by the model from the pass 1b currents. `make run`
+The plot shows the 32-code staircase of tt sample 1 from that CI run, measured on the whole circuit
+in pass 2 of the function bench and predicted by the model from the pass 1b currents. `make run`
 writes the same plot.
 
-No block is drawn yet, so no figure comes from an extracted layout, and the error model that gives
-INL, DNL and SFDR is not built yet. The open rows and parts are listed in signoff/pending with their
-reasons.
+![layout](doc/msb_array.png)
+
+The drawn MSB array, 157.2 um by 133.2 um, with its ring of dummy cells. Only this block is drawn.
+The error model that gives INL, DNL and SFDR is not built yet. The open rows and parts are listed
+in signoff/pending with their reasons.
 
 ## Use
 
