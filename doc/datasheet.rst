@@ -120,8 +120,8 @@ The plot is drawn by layout/plot_layout.py from the GDS.
 Results
 -------
 
-The figures below come from one clean-clone CI run of this revision, `signoff run` on each
-configuration in signoff/. In the converter benches the MSB array is the netlist extracted from its
+The figures below come from one clean-clone CI run, `signoff run` on each configuration in
+signoff/, of the circuits, benches and configurations in this revision. In the converter benches the MSB array is the netlist extracted from its
 layout, with wiring capacitance, and every other block is its transistor schematic with junction
 areas and the estimated wires and ground network of dac_core. The bias bench alone uses the array's
 schematic.

@@ -27,8 +27,8 @@ netlist, while the other blocks are still transistor schematics.
 
 ## Results
 
-Every figure below comes from one clean-clone CI run of this revision (`bash .ci/run`, which runs
-`signoff run` on each configuration in signoff/). In the converter benches the MSB array is the
+Every figure below comes from one clean-clone CI run (`bash .ci/run`, which runs `signoff run` on
+each configuration in signoff/) of the circuits, benches and configurations in this revision. In the converter benches the MSB array is the
 netlist extracted from its layout by Magic, with wiring capacitance, and every other block is its
 transistor schematic with junction areas and the estimated wires and ground network of
 spice/dac_core.spice. The locked corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C) and ff_hot
