@@ -59,10 +59,9 @@ def glitch_impulse(time, value, edge):
     final = measure.window_average(time, value, edge + FINAL_START, edge + FINAL_STOP)
     start = edge + INITIAL_STOP
     stop = edge + FINAL_START
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate(([start], time[inside], [stop]))
-    ideal = np.where(grid < edge, initial, final)
-    return float(np.trapezoid(np.interp(grid, time, value) - ideal, grid))
+    before = measure.window_average(time, value, start, edge) - initial
+    after = measure.window_average(time, value, edge, stop) - final
+    return float(before * (edge - start) + after * (stop - edge))
 
 
 def main():
