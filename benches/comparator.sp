@@ -1,4 +1,4 @@
-comparator consistency, offset and headroom
+comparator consistency and headroom
 .include ../spice/dac_core.spice
 
 * supplies
@@ -229,9 +229,9 @@ op
 let level = v(avdd)
 set vhi = "$&level"
 
-echo "kind size order target_a diff_a inject_cala inject_calb q_v d cala_min_v" > decisions.txt
+echo "size order target_a diff_a inject_cala inject_calb q_v d cala_min_v" > decisions.txt
 
-* per size, four checks in both orders and then a bisection for the offset
+* per size, a pair at plus and minus the target in both orders
 foreach size 1 8
   if $size = 1
     set grp = u
@@ -248,28 +248,18 @@ foreach size 1 8
     alter vgswn dc=0
   end
   set step = 0
-  repeat 11
+  repeat 4
     let next = $step + 1
     set step = "$&next"
-    if $step <= 4
-      set kind = check
-      set search = 0
-      if $step <= 2
-        set order = 1
-      else
-        set order = 2
-      end
-      if $step = 1 | $step = 3
-        set target = $mag
-      else
-        set target = -$mag
-      end
-    else
-      set kind = search
-      set search = 1
+    if $step <= 2
       set order = 1
-      let mid = ($lo + $hi) / 2
-      set target = "$&mid"
+    else
+      set order = 2
+    end
+    if $step = 1 | $step = 3
+      set target = $mag
+    else
+      set target = -$mag
     end
 
     * route the pair, A on the diode side in order 1
@@ -328,33 +318,7 @@ foreach size 1 8
     let qv = v(q)[length(v(q)) - 1]
     let larger = qv gt $vhi / 2
     let cmin = vecmin(v(calaa))
-    echo "$kind $size $order $target $diff $inja $injb $&qv $&larger $&cmin" >> decisions.txt
-
-    * the two order-1 checks open the bracket of the search
-    if $step = 1
-      if larger
-        set lo = -$mag
-        set hi = $mag
-      else
-        let edge = 3 * $mag
-        set lo = $mag
-        set hi = "$&edge"
-      end
-    end
-    if $step = 2
-      if larger
-        let edge = -3 * $mag
-        set lo = "$&edge"
-        set hi = -$mag
-      end
-    end
-    if $search = 1
-      if larger
-        set hi = $target
-      else
-        set lo = $target
-      end
-    end
+    echo "$size $order $target $diff $inja $injb $&qv $&larger $&cmin" >> decisions.txt
   end
 end
 

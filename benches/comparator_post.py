@@ -3,7 +3,7 @@ import os
 import sys
 
 DECISION_COLUMNS = [
-    "kind", "size", "order", "target_a", "diff_a", "inject_cala",
+    "size", "order", "target_a", "diff_a", "inject_cala",
     "inject_calb", "q_v", "d", "cala_min_v",
 ]
 SIZES = {1: "unit", 8: "group"}
@@ -27,19 +27,15 @@ def read_decisions(path):
     for number, fields in enumerate(lines[1:], start=2):
         if len(fields) != len(DECISION_COLUMNS):
             raise RecordError(f"{path}:{number}: expected {len(DECISION_COLUMNS)} fields, found {len(fields)}")
-        kind = fields[0]
-        if kind not in ("check", "search"):
-            raise RecordError(f"{path}:{number}: unknown kind '{kind}'")
         try:
-            values = [float(field) for field in fields[1:]]
+            values = [float(field) for field in fields]
         except ValueError:
             raise RecordError(f"{path}:{number}: a field is not a number")
         if not all(math.isfinite(value) for value in values):
             raise RecordError(f"{path}:{number}: a field is not finite")
-        row = dict(zip(DECISION_COLUMNS[1:], values))
+        row = dict(zip(DECISION_COLUMNS, values))
         if row["size"] not in SIZES or row["order"] not in (1, 2) or row["d"] not in (0, 1):
             raise RecordError(f"{path}:{number}: size, order or decision out of range")
-        row["kind"] = kind
         for name in ("size", "order", "d"):
             row[name] = int(row[name])
         rows.append(row)
@@ -48,7 +44,7 @@ def read_decisions(path):
 
 def consistent(rows, size):
     """1 when the pairs at plus and minus the target both decode right."""
-    checks = [row for row in rows if row["kind"] == "check" and row["size"] == size]
+    checks = [row for row in rows if row["size"] == size]
     answers = {}
     for row in checks:
         key = (row["order"], row["target_a"] > 0)
@@ -60,22 +56,6 @@ def consistent(rows, size):
     a_greater = answers[(1, True)] == 1 and answers[(2, True)] == 0
     b_greater = answers[(1, False)] == 0 and answers[(2, False)] == 1
     return int(a_greater and b_greater)
-
-
-def offset_na(rows, size):
-    """The difference A - B at which the order-1 answer flips, in nA."""
-    search = [row for row in rows if row["kind"] == "search" and row["size"] == size]
-    if any(row["order"] != 1 for row in search):
-        raise RecordError(f"size {size}: offset search must run in order 1")
-    # the order-1 checks bound the search, so they count as its first steps
-    steps = [row for row in rows if row["size"] == size and row["order"] == 1]
-    below = [row["target_a"] for row in steps if row["d"] == 0]
-    above = [row["target_a"] for row in steps if row["d"] == 1]
-    if not below or not above:
-        raise RecordError(f"size {size}: offset search never changed its answer, the offset lies outside its range")
-    if max(below) >= min(above):
-        raise RecordError(f"size {size}: offset search answers are not monotonic")
-    return 0.5 * (max(below) + min(above)) * 1e9
 
 
 def need_v(path):
@@ -115,8 +95,6 @@ def figures(folder):
     result = []
     for size, name in SIZES.items():
         result.append((f"{name}_consistent", consistent(rows, size)))
-    for size, name in SIZES.items():
-        result.append((f"offset_{name}_na", offset_na(rows, size)))
     for size, name in SIZES.items():
         lows = [row["cala_min_v"] for row in rows if row["size"] == size]
         need = need_v(os.path.join(folder, f"headroom_{size}.txt"))

@@ -33,11 +33,10 @@ EDGE_GUARD = 5e-9
 READ_GUARD = 6e-9
 
 # Each pass starts from an operating point already in its first state, because the logic sources
-# hold that state from time zero, and the first state is clocked in at once. The clock then rests
-# for 2.5 us, because the bias filters need about 13 time constants to settle to 10 ppm; a rest of
-# 0.5 us left a drift that put the summed cells of pass 1b 170 ppm low at ss_cold.
+# hold that state from time zero, a nodeset puts every driver latch at its first level, and the
+# first state is clocked in at once. The clock then rests for 0.5 us before the first step.
 LOAD_AT = 1e-9
-FIRST_STEP = 2.5e-6
+FIRST_STEP = 0.5e-6
 
 # Passes 1b and 2 average 50 ns of each code at reltol 3e-6, because at 1e-5 the bias lines are
 # solved only to about 9 uV and a reading scatters by about 100 ppm. A staircase step that moves up
@@ -274,6 +273,21 @@ def logic_sources(events, registers, vdd):
     return "\n".join(lines) + "\n"
 
 
+# The operating point leaves each driver's master latch wherever Newton lands, which once put
+# every cell on OUTP, so the first clock edge swung the whole array and kicked VBC by 3 mV. That
+# kick took 2.5 us to die away through the bias filters, so a nodeset starts each master latch at
+# the data level that the logic sources hold from time zero.
+def latch_nodesets(events, registers, vdd):
+    changes = logic_changes(events, registers)
+    drivers = [(f"xdrv{cell}", f"d{cell}") for cell in range(CELLS)]
+    drivers += [(f"xldrv{bit}", f"lsb{bit}") for bit in range(LSB_BITS)]
+    lines = []
+    for instance, pin in drivers:
+        level = changes[pin][0][1]
+        lines.append(f".nodeset v(xcore.{instance}.m1)={level * vdd:g} v(xcore.{instance}.m2)={(1 - level) * vdd:g}")
+    return "\n".join(lines) + "\n"
+
+
 def deck(header, netlist, stop, saves, reltol):
     return "\n".join([
         "function bench pass",
@@ -333,7 +347,7 @@ def prepare_pass(folder, header, netlist, events, stop, saves, timing, registers
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "record.txt").unlink(missing_ok=True)
     (folder / "circuit.sp").write_text(circuit(rising_edges(events), vdd))
-    (folder / "logic.sp").write_text(logic_sources(events, registers, vdd))
+    (folder / "logic.sp").write_text(logic_sources(events, registers, vdd) + latch_nodesets(events, registers, vdd))
     (folder / "pass.sp").write_text(deck(header, netlist, stop, saves, timing["reltol"]))
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n")
     log = open(folder / "pass.log", "w")

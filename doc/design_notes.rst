@@ -76,6 +76,26 @@ reading. At tt the model still agreed within 0.09 LSB, but at ss_cold the summed
 brought it to 0.16 LSB, and reading pass 1b 150 ns to 200 ns after each step, as pass 2 does, to
 0.07 LSB.
 
+The operating point leaves each driver's master latch wherever Newton lands, and in pass 1b it put
+every cell on OUTP. The first clock edge then swung the whole array and kicked VBC by 2.9 mV, which
+still showed 54 uV after 200 ns, and the 2.5 us rest was waiting this out. Every pass now gives each
+master latch a nodeset at the level that its data source holds from time zero. VBN, VBC and VBNL then
+stay within 15 uV of their final values from the first point, which is the solver's own scatter, and
+the rest is 0.5 us. Pass 1 fell from 2182 to 1700 points. The agreement came to 0.072 and 0.096 LSB
+at tt, against 0.036 and 0.071 LSB with the long rest, inside the run-to-run scatter of about
+0.1 LSB, and to 0.049 and 0.055 LSB at ss_cold.
+
+Holding pass 1b for 121 ns and pass 2 for 171 ns as well would have cut their points by a further
+fifth, but at ss_cold the pass 1b cells read 84 ppm to 120 ppm low on average and the agreement grew
+to 0.13 and 0.20 LSB, so both holds stay at 221 ns. A truncation tolerance of 20 in place of 7 cut
+the points of pass 2 by a fifth and moved its readings by up to 0.09 LSB, so it was not kept.
+
+The settle deck also started with its latches at random and spent 100 ns before its first step.
+With a nodeset at code 511 the first step comes after three clock cycles and the run ends at 120 ns
+in place of 190 ns. At tt the settling came to 1.091 ns and 1.039 ns and the glitch to 0.220 pV s
+and 0.250 pV s at -40 C and 85 C, against 1.091 ns, 1.038 ns, 0.222 pV s and 0.238 pV s with the
+long start.
+
 Driver size
 -----------
 
@@ -109,7 +129,10 @@ CI time
 The resized comparator bench costs 3.1 CPU minutes a run, about twice the first cut's, and the
 crossed corners add about 60 minutes of run time. The whole CI run took 50.7 minutes on eight cores
 and needs about 270 CPU minutes, which would take about 135 minutes on two, over the 120 allowed.
-Fourteen of the 22 decisions of each comparator run belong to its offset search, which no row judges.
+Fourteen of the 22 decisions of each comparator run belonged to its offset search, which no row
+judges, so the search left the comparator bench, which now decides the four checks at each size and
+reads the margins and the headroom. A run at tt took 65 s of CPU on an idle machine, of which 18 s
+is parsing the kit's models.
 
 Drawn MSB array
 ---------------

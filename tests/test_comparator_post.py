@@ -39,8 +39,6 @@ def test_known_figures(run_folder):
     figures = dict(comparator_post.figures(str(run_folder)))
     assert figures["unit_consistent"] == 1
     assert figures["group_consistent"] == 1
-    assert figures["offset_unit_na"] == pytest.approx(97.65625, abs=1e-6)
-    assert figures["offset_group_na"] == pytest.approx(-703.125, abs=1e-6)
     assert figures["margin_unit_v"] == pytest.approx(0.355, abs=1e-6)
     assert figures["margin_group_v"] == pytest.approx(0.065, abs=1e-6)
 
@@ -51,17 +49,16 @@ def test_printed_once_each(run_folder):
     lines = result.stdout.splitlines()
     names = [line.split(" = ")[0] for line in lines]
     assert sorted(names) == sorted([
-        "unit_consistent", "group_consistent", "offset_unit_na", "offset_group_na",
-        "margin_unit_v", "margin_group_v"])
+        "unit_consistent", "group_consistent", "margin_unit_v", "margin_group_v"])
     assert "unit_consistent = 1" in lines
-    assert "offset_group_na = -703.1" in lines
+    assert "margin_group_v = 0.065" in lines
 
 
 def test_orders_swapped_fail(run_folder):
     # the same answers read with the orders exchanged decode to the wrong cell
     def swap(fields):
-        if fields[0] == "check" and fields[1] == "1":
-            fields[2] = "2" if fields[2] == "1" else "1"
+        if fields[0] == "1":
+            fields[1] = "2" if fields[1] == "1" else "1"
         return fields
     edit_decisions(run_folder, swap)
     rows = comparator_post.read_decisions(str(run_folder / "decisions.txt"))
@@ -71,8 +68,8 @@ def test_orders_swapped_fail(run_folder):
 
 def test_signs_swapped_fail(run_folder):
     def flip(fields):
-        if fields[0] == "check" and fields[1] == "8":
-            fields[3] = fields[3][1:] if fields[3].startswith("-") else "-" + fields[3]
+        if fields[0] == "8":
+            fields[2] = fields[2][1:] if fields[2].startswith("-") else "-" + fields[2]
         return fields
     edit_decisions(run_folder, flip)
     rows = comparator_post.read_decisions(str(run_folder / "decisions.txt"))
@@ -84,8 +81,8 @@ def test_signs_swapped_fail(run_folder):
 def test_tie_fails(run_folder, order):
     # equal answers in both orders are a tie, which fails the pair
     def tie(fields):
-        if fields[0] == "check" and fields[1] == "1" and fields[2] == order and fields[3] == "5e-07":
-            fields[8] = "0" if fields[8] == "1" else "1"
+        if fields[0] == "1" and fields[1] == order and fields[2] == "5e-07":
+            fields[7] = "0" if fields[7] == "1" else "1"
         return fields
     edit_decisions(run_folder, tie)
     rows = comparator_post.read_decisions(str(run_folder / "decisions.txt"))
@@ -96,22 +93,13 @@ def test_tie_fails(run_folder, order):
 @pytest.mark.parametrize("order", ["1", "2"])
 def test_margin_takes_lowest_line_in_either_order(run_folder, order):
     def lower(fields):
-        if fields[0] == "check" and fields[1] == "8" and fields[2] == order and fields[3] == "-2e-06":
-            fields[9] = "0.7"
+        if fields[0] == "8" and fields[1] == order and fields[2] == "-2e-06":
+            fields[8] = "0.7"
         return fields
     edit_decisions(run_folder, lower)
     figures = dict(comparator_post.figures(str(run_folder)))
     assert figures["margin_group_v"] == pytest.approx(0.7 - 0.645, abs=1e-6)
     assert figures["margin_unit_v"] == pytest.approx(0.355, abs=1e-6)
-
-
-def test_offset_search_order_of_records_does_not_matter(run_folder):
-    path = run_folder / "decisions.txt"
-    lines = path.read_text().splitlines()
-    path.write_text("\n".join([lines[0]] + lines[1:][::-1]) + "\n")
-    figures = dict(comparator_post.figures(str(run_folder)))
-    assert figures["offset_unit_na"] == pytest.approx(97.65625, abs=1e-6)
-    assert figures["offset_group_na"] == pytest.approx(-703.125, abs=1e-6)
 
 
 @pytest.mark.parametrize("name", ["decisions.txt", "headroom_1.txt", "headroom_8.txt"])
@@ -123,21 +111,21 @@ def test_missing_file_fails(run_folder, name):
     assert result.stdout == ""
 
 
-@pytest.mark.parametrize("damage", ["number", "columns", "header", "kind", "decision"])
+@pytest.mark.parametrize("damage", ["number", "columns", "header", "size", "decision"])
 def test_garbled_decisions_fail(run_folder, damage):
     path = run_folder / "decisions.txt"
     lines = path.read_text().splitlines()
     fields = lines[3].split()
     if damage == "number":
-        fields[3] = "5e-0x"
+        fields[2] = "5e-0x"
     elif damage == "columns":
         fields = fields[:-1]
     elif damage == "header":
         lines[0] = lines[0].replace("order", "side")
-    elif damage == "kind":
-        fields[0] = "probe"
+    elif damage == "size":
+        fields[0] = "4"
     else:
-        fields[8] = "0.5"
+        fields[7] = "0.5"
     lines[3] = " ".join(fields)
     path.write_text("\n".join(lines) + "\n")
     result = run_script(run_folder)
@@ -153,51 +141,6 @@ def test_missing_check_decision_fails(run_folder):
     result = run_script(run_folder)
     assert result.returncode != 0
     assert "check decisions" in result.stderr
-
-
-def test_checks_bound_the_offset(run_folder):
-    # with every search step above the flip, the order-1 check at -500 nA is the lower bound
-    def all_larger(fields):
-        if fields[0] == "search" and fields[1] == "1":
-            fields[8] = "1"
-        return fields
-    edit_decisions(run_folder, all_larger)
-    figures = dict(comparator_post.figures(str(run_folder)))
-    assert figures["offset_unit_na"] == pytest.approx(-250.0, abs=1e-6)
-    assert figures["offset_group_na"] == pytest.approx(-703.125, abs=1e-6)
-
-
-def test_order_two_does_not_enter_the_offset(run_folder):
-    def contrary(fields):
-        if fields[0] == "check" and fields[2] == "2":
-            fields[8] = "0" if fields[8] == "1" else "1"
-        return fields
-    edit_decisions(run_folder, contrary)
-    figures = dict(comparator_post.figures(str(run_folder)))
-    assert figures["offset_unit_na"] == pytest.approx(97.65625, abs=1e-6)
-    assert figures["unit_consistent"] == 0
-
-
-def test_non_monotonic_search_fails(run_folder):
-    def contrary(fields):
-        if fields[0] == "search" and fields[1] == "8" and fields[3] == "-1e-06":
-            fields[8] = "1"
-        return fields
-    edit_decisions(run_folder, contrary)
-    result = run_script(run_folder)
-    assert result.returncode != 0
-    assert "not monotonic" in result.stderr
-
-
-def test_unbracketed_offset_fails(run_folder):
-    def all_larger(fields):
-        if fields[1] == "1" and fields[2] == "1":
-            fields[8] = "1"
-        return fields
-    edit_decisions(run_folder, all_larger)
-    result = run_script(run_folder)
-    assert result.returncode != 0
-    assert "outside its range" in result.stderr
 
 
 def test_garbled_sweep_fails(run_folder):

@@ -125,6 +125,24 @@ def test_replay_times_stay_on_the_picosecond_grid():
         function.picoseconds(1.0005e-9)
 
 
+# driver latches at the operating point
+
+def test_each_master_latch_starts_at_its_first_data_level():
+    group_map = FIXED_MAP[::-1]
+    code = 512 + 2
+    events, _, _ = function.conversion_steps([(group_map, code), (FIXED_MAP, 0)], function.CELL_TIMING)
+    lines = function.latch_nodesets(events, function.model_registers(events), 1.8).splitlines()
+    assert len(lines) == CELLS + 5
+    data, _, lsb = code_map_outputs(group_map, code)
+    assert data != 0 and lsb == 2
+    for cell in range(CELLS):
+        level = 1.8 if (data >> cell) & 1 else 0
+        assert lines[cell] == (f".nodeset v(xcore.xdrv{cell}.m1)={level:g} "
+                               f"v(xcore.xdrv{cell}.m2)={1.8 - level:g}")
+    assert lines[CELLS + 1] == ".nodeset v(xcore.xldrv1.m1)=1.8 v(xcore.xldrv1.m2)=0"
+    assert lines[CELLS] == ".nodeset v(xcore.xldrv0.m1)=0 v(xcore.xldrv0.m2)=1.8"
+
+
 # reading windows against the latch edges
 
 def test_static_readings_keep_clear_of_every_latch_edge():
