@@ -2,7 +2,8 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 
-RTL := rtl/cal_search.sv rtl/code_map.sv
+MODULES := cal_search code_map cal_sequencer dac_digital
+RTL := $(MODULES:%=rtl/%.sv)
 RUN_DIR := $(BUILD)/signoff/dac.sim.function/spec/function/tt_sample_1
 
 .PHONY: all build rtl synth run test pytest signoff logic-bench dead-cell clean
@@ -11,19 +12,23 @@ all: build
 
 build: rtl synth layout
 
-# compiled logic bench
-rtl: $(BUILD)/rtl/cal_search_tb.vvp
+# compiled logic benches
+rtl: $(BUILD)/rtl/cal_search_tb.vvp $(BUILD)/rtl/code_map_tb.vvp $(BUILD)/rtl/dac_digital_tb.vvp
 
-$(BUILD)/rtl/cal_search_tb.vvp: $(RTL) tb/cal_search_tb.sv
+$(BUILD)/rtl/cal_search_tb.vvp: rtl/cal_search.sv tb/cal_search_tb.sv
+$(BUILD)/rtl/code_map_tb.vvp: rtl/code_map.sv tb/cal_search_tb.sv
+$(BUILD)/rtl/dac_digital_tb.vvp: $(RTL) tb/dac_digital_tb.sv
+
+$(BUILD)/rtl/%.vvp:
 	mkdir -p $(dir $@)
-	iverilog -g2012 -s cal_search_tb -o $@ rtl/cal_search.sv tb/cal_search_tb.sv
+	iverilog -g2012 -s $* -o $@ $^
 
-# synthesis check, no latch allowed
-synth: $(BUILD)/synth/cal_search.json $(BUILD)/synth/code_map.json
+# synthesis check of every module, no latch allowed
+synth: $(MODULES:%=$(BUILD)/synth/%.json)
 
-$(BUILD)/synth/%.json: rtl/%.sv
+$(BUILD)/synth/%.json: $(RTL)
 	mkdir -p $(dir $@)
-	TMPDIR=/tmp yosys -q -l $(BUILD)/synth/$*.log -p "read_slang $<; synth -top $*; check -assert; select -assert-none t:\$$dlatch t:\$$_DLATCH_*; stat; write_json $@"
+	TMPDIR=/tmp yosys -q -l $(BUILD)/synth/$*.log -p "read_slang $(RTL) --top $*; synth -top $*; check -assert; select -assert-none t:\$$dlatch t:\$$_DLATCH_*; stat; write_json $@"
 
 logic-bench: rtl
 	@$(PYTHON) tb/run_logic.py

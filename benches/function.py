@@ -167,7 +167,7 @@ module code_map_replay;
   logic [35:0] en;
   logic [4:0] lsb;
 
-  code_map core (.clk(clk), .code(code), .group_map(group_map), .d(d), .en(en), .lsb(lsb));
+  code_map core (.clk(clk), .rst_n(1'b1), .code(code), .group_map(group_map), .d(d), .en(en), .lsb(lsb));
 
   always @(posedge clk) $strobe("outputs %0t %h %h %h", $time, d, en, lsb);
 

@@ -207,3 +207,20 @@ comparison with its own index gave 3311 cells.
 In Icarus 13, $isunknown over a concatenation of known outputs returned 1, so the bench now tests
 each output on its own. $readmemh into a fixed array could not reject a garbled transcript line, so
 the bench reads the transcript line by line and the runner checks that every case ran.
+
+With the FOLD read registered, a pre-layout estimate of dac_digital at ss_100C_1v60 still missed
+100 MHz by 0.1 ns to 1.9 ns, depending on the mapping, on the insertion into order. The position
+compared with every index, the priority of the search states and the enable of 216 order bits fell
+in one cycle. The insertion now runs one cycle after the place is found, from position masks
+registered every cycle, the binary-search step is registered before it addresses order, and a fold
+walks an address counter of its own. The estimate then gave 0.96 ns of slack. The first comparison
+after each insertion now reaches the sequencer one cycle after the 100-cycle slot and starts 10 ns
+late, about 0.6 us over a calibration.
+
+Written as a loop of bit assignments in its clocked block, code_map cost Icarus 18 s for 40,000
+clock cycles, about one calibration of dac_digital, and the position masks of the search written
+the same way nearly tripled the logic bench. Continuous assignments for each cell or position and
+one vector register take 0.4 s for the same cycles.
+
+Icarus compared a string against the items of a case statement as vectors of the widest item and
+reported an operand width mismatch, so the bench chooses its scenario with if and else.

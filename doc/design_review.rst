@@ -99,9 +99,23 @@ that test where the part is not built yet.
    * - R12
      - The user cannot tell when calibration ends and cannot select the fixed map.
      - interface
-     - dac_digital will have a BYPASS input and a READY output. Calibration starts when RST_N is
-       released, the driver clock is gated and the outputs carry no code until READY rises.
-     - The sequencer and its reset test, not built yet.
+     - dac_digital has a BYPASS input and a READY output. RST_N clears every register at once, so
+       every cell is off, the comparator is powered down and held in reset and READY is low. Its
+       release starts a calibration, or with BYPASS high loads the fixed map and raises READY on
+       the third clock edge. During a calibration CKEN and PD are low, CODE is ignored and the
+       outputs carry the code-0 current, every cell not under comparison enabled with D low and L
+       at zero. READY rises once the calibrated map is loaded, the calibration lines are released
+       and the driver clock runs again, and CODE is converted at every rising edge at which READY
+       is high. A second reset discards the map and calibrates again. BYPASS passes two flip-flops
+       and from the third edge after a change swaps the fixed and the calibrated map with READY
+       held high. BYPASS set during a calibration lets it end and then selects the fixed map.
+       BYPASS cleared with no calibrated map held drops READY and calibrates.
+     - Logic bench cases digital_calibrate_00 to digital_calibrate_07, digital_reset_ranking,
+       digital_reset_integration, digital_reset_trim, digital_reset_fold,
+       digital_second_calibration_a and digital_second_calibration_b, digital_bypass_at_reset_a
+       and digital_bypass_at_reset_b, digital_bypass_during_calibration_a and
+       digital_bypass_during_calibration_b, and the reset test cases reset_power_up and
+       reset_after_run.
 
 Review of the first cut
 -----------------------
@@ -181,3 +195,44 @@ were taken into the design. The last column names the test or run that covers ea
        inverter, so incoming and outgoing cells hand over their current together.
      - The settle bench prints glitch_pvs, and the glitch row holds it at 1.5 pV s or less at every
        corner at -40 C and 85 C.
+   * - R21
+     - cal_search read start as a level and cleared group_map at each start. With start held
+       high the map was right at cycle 8401, all zero at 8402, and the search repeated forever.
+     - blocks the converter
+     - cal_search acts on the rising edge of start. It builds the map in a working copy and loads
+       group_map in one step when the search ends, so group_map keeps its last value throughout
+       a search.
+     - Logic bench cases start_held_0000 to start_held_0004, which hold start high for 300 cycles
+       past done, and restart_0000 to restart_0004, which search again without a reset while the
+       first map must hold. Every search case checks that group_map holds still until done.
+   * - R22
+     - code_map had no reset, so D, EN and L stayed unknown until the first clock edge.
+     - blocks reset
+     - code_map clears D, EN and L on an asynchronous active-low reset. dac_digital asserts its
+       internal reset at once and releases it through two flip-flops on CLK.
+     - The reset test of the logic bench, reset_power_up and reset_after_run, which count unknown
+       output bits with RST_N low and CLK stopped for the reset row. Logic bench case
+       code_map_reset.
+   * - R23
+     - A valid held three cycles or more was taken as the second answer too. Every comparison
+       tied and the search ended on the uncalibrated all-tie map with no flag.
+     - blocks inl, dnl
+     - cal_search takes only the rising edge of cmp_valid. cal_sequencer holds valid for six
+       cycles of every decision, so each calibration of the logic bench depends on the fix.
+     - Logic bench cases valid3_0000 to valid3_0004 and valid10_0000 to valid10_0004, and every
+       dac_digital case.
+   * - R24
+     - The FOLD path, a 36-to-1 read of order into 36 tag comparators, gave -0.19 ns of slack on
+       sky130hd ss_100C_1v60 with no derate and about -0.7 ns with 5%. The stock platform also
+       has no slow or fast Liberty unless SLOW_LIB_FILES and FAST_LIB_FILES are given.
+     - blocks setup_slack
+     - The order read is addressed by registers alone, the registered binary-search step, trim_low
+       or a fold address counter, and lands in a register one cycle before its use. A fold
+       position takes two cycles. An item goes into order one cycle after its place is found,
+       from position masks registered every cycle. A pre-layout estimate (Yosys mapping,
+       OpenROAD global placement and repair_design, ss_100C_1v60, no derate, 2 ns of input and
+       output delay) gives 1.7 ns of setup slack at 100 MHz for cal_search alone and 0.96 ns for
+       dac_digital, where the first-cut cal_search gives -5.8 ns in the same estimate. The slow
+       and fast Liberty belong to the flow script.
+     - The flow bench, not built yet, for setup_slack. Every search and dac_digital case of the
+       logic bench checks the search bit for bit against model/search.py.

@@ -4,6 +4,7 @@ module cal_search_tb;
 
   localparam int DECISIONS = 1024;
   localparam int CYCLE_LIMIT = 200000;
+  localparam int START_HOLD_CYCLES = 300;
 
   logic         clk = 1'b0;
   logic         rst_n = 1'b0;
@@ -32,7 +33,6 @@ module cal_search_tb;
   bit show_map = 0;
   string case_dir;
   string case_list;
-  string name;
   string message;
 
   function automatic bit file_exists(string path);
@@ -73,76 +73,77 @@ module cal_search_tb;
     if (error == "" && length == 0) error = {"empty transcript ", path};
   endtask
 
-  // A decision's latency is one to eight cycles, varied by case and index.
-  function automatic int latency(int case_index, int decision);
-    return 1 + ((decision * 5 + case_index * 3 + decision / 7) % 8);
-  endfunction
-
-  task automatic run_case(input int case_index, input string case_name, output string error);
-    int length;
-    int decision;
-    int wait_cycles;
-    int cycles;
-    bit pending;
-    bit check_map;
-    logic [35:0] want_cala;
-    logic [35:0] want_calb;
-    string transcript_file;
+  // transcript and, where written, the map the model found
+  task automatic load(input string name, output int length, output bit check_map,
+                      output logic [107:0] map_word, output string error);
     string map_file;
-
-    error = "";
-    transcript_file = {case_dir, "/", case_name, ".dec"};
-    map_file = {case_dir, "/", case_name, ".map"};
-
-    // load transcript and expected map
-    read_transcript(transcript_file, length, error);
+    map_file = {case_dir, "/", name, ".map"};
+    map_word = 'x;
+    read_transcript({case_dir, "/", name, ".dec"}, length, error);
     if (error != "") return;
     check_map = file_exists(map_file);
     if (check_map) begin
       expected[0] = 'x;
       $readmemh(map_file, expected);
-      if ($isunknown(expected[0])) begin
-        error = {"unreadable map ", map_file};
-        return;
-      end
+      map_word = expected[0];
+      if ($isunknown(map_word)) error = {"unreadable map ", map_file};
     end
+  endtask
 
-    // reset and start
-    cmp_valid = 1'b0;
-    cmp_diode_larger = 1'b0;
-    rst_n = 1'b0;
-    repeat (3) @(negedge clk);
-    rst_n = 1'b1;
-    @(negedge clk);
-    if (busy !== 1'b0 || done !== 1'b0 || cmp_request !== 1'b0) begin
-      error = "outputs not idle after reset";
-      return;
-    end
+  // A decision's latency is one to eight cycles, varied by case and index.
+  function automatic int latency(int case_index, int decision);
+    return 1 + ((decision * 5 + case_index * 3 + decision / 7) % 8);
+  endfunction
+
+  // Replays one search from its start. The answer stays valid for hold cycles, and the next
+  // answer comes only after valid has fallen. group_map must keep held_map until done rises,
+  // because the search builds its map in a working copy.
+  task automatic replay(input int case_index, input int length, input int hold, input bit start_held,
+                        input logic [107:0] held_map, output string error);
+    int decision;
+    int wait_cycles;
+    int valid_left;
+    int cycles;
+    bit pending;
+    bit answered;
+    logic [35:0] want_cala;
+    logic [35:0] want_calb;
+
+    error = "";
     start = 1'b1;
     @(negedge clk);
-    start = 1'b0;
+    if (!start_held) start = 1'b0;
 
-    // replay decisions
     decision = 0;
     pending = 0;
+    answered = 0;
     wait_cycles = 0;
+    valid_left = 0;
     for (cycles = 0; cycles < CYCLE_LIMIT && done !== 1'b1; cycles++) begin
-      if (cmp_valid) begin
-        cmp_valid = 1'b0;
+      if (answered) begin
+        answered = 0;
         if (cmp_request !== 1'b0) begin
           $sformat(error, "decision %0d: request still high after its answer", decision - 1);
           return;
         end
       end
+      if (valid_left > 0) begin
+        valid_left--;
+        if (valid_left == 0) cmp_valid = 1'b0;
+      end
 
       // Icarus can report a known concatenation as unknown, so test each output.
       if ($isunknown(busy) || $isunknown(done) || $isunknown(cmp_request)
-          || $isunknown(cala_select) || $isunknown(calb_select)) begin
+          || $isunknown(cala_select) || $isunknown(calb_select) || $isunknown(group_map)) begin
         $sformat(error, "unknown output at decision %0d", decision);
         return;
       end
       if (!busy) begin
         $sformat(error, "busy low before done at decision %0d", decision);
+        return;
+      end
+      if (group_map !== held_map) begin
+        $sformat(error, "map moved to %h during the search at decision %0d", group_map, decision);
         return;
       end
 
@@ -152,8 +153,14 @@ module cal_search_tb;
           return;
         end
         if (wait_cycles == 0) begin
+          if (cmp_valid) begin
+            $sformat(error, "decision %0d: answer due while the last one is still valid", decision);
+            return;
+          end
           cmp_valid = 1'b1;
           cmp_diode_larger = transcript[decision][4];
+          valid_left = hold;
+          answered = 1;
           pending = 0;
           decision++;
         end else begin
@@ -172,7 +179,7 @@ module cal_search_tb;
           return;
         end
         pending = 1;
-        wait_cycles = latency(case_index, decision) - 1;
+        wait_cycles = latency(case_index, decision) - 1 + hold;
       end
 
       @(negedge clk);
@@ -192,15 +199,79 @@ module cal_search_tb;
       $sformat(error, "done after %0d of %0d decisions", decision, length);
       return;
     end
-    if (show_map) $display("map %s %h", case_name, group_map);
-    if (check_map && group_map !== expected[0]) begin
-      $sformat(error, "map %h, expected %h", group_map, expected[0]);
+
+    // a start held high runs one search only
+    if (start_held) begin
+      logic [107:0] final_map;
+      final_map = group_map;
+      repeat (START_HOLD_CYCLES) begin
+        @(negedge clk);
+        if (cmp_request !== 1'b0 || busy !== 1'b0 || done !== 1'b1 || group_map !== final_map) begin
+          error = "the search restarted with start held high";
+          return;
+        end
+      end
+      start = 1'b0;
+      @(negedge clk);
+    end
+  endtask
+
+  // Each case is a line: name, transcript, cycles valid is held, start held (1) or pulsed (0),
+  // and a transcript searched first without a reset between, or a dash.
+  task automatic run_case(input int case_index, input string case_name, input string source,
+                          input int hold, input bit start_held, input string previous,
+                          output string error);
+    int length;
+    int previous_length;
+    bit check_map;
+    bit previous_check;
+    logic [107:0] map_word;
+    logic [107:0] previous_map;
+
+    error = "";
+
+    // reset
+    start = 1'b0;
+    cmp_valid = 1'b0;
+    cmp_diode_larger = 1'b0;
+    rst_n = 1'b0;
+    repeat (3) @(negedge clk);
+    rst_n = 1'b1;
+    @(negedge clk);
+    if (busy !== 1'b0 || done !== 1'b0 || cmp_request !== 1'b0 || group_map !== '0) begin
+      error = "outputs not idle after reset";
       return;
     end
+
+    // an earlier search, whose map must hold through this one
+    previous_map = '0;
+    if (previous != "-") begin
+      load(previous, previous_length, previous_check, previous_map, error);
+      if (error == "" && !previous_check) error = {"no map for ", previous};
+      if (error != "") return;
+      replay(case_index, previous_length, 1, 0, '0, error);
+      if (error != "") begin
+        error = {"first search: ", error};
+        return;
+      end
+      repeat (2) @(negedge clk);
+    end
+
+    load(source, length, check_map, map_word, error);
+    if (error != "") return;
+    replay(case_index, length, hold, start_held, previous_map, error);
+    if (error != "") return;
+    if (show_map) $display("map %s %h", case_name, group_map);
+    if (check_map && group_map !== map_word) $sformat(error, "map %h, expected %h", group_map, map_word);
   endtask
 
   initial begin
     int list;
+    int hold;
+    int start_held;
+    string name;
+    string source;
+    string previous;
     if (!$value$plusargs("case_dir=%s", case_dir) || !$value$plusargs("case_list=%s", case_list)) begin
       $display("error: give +case_dir and +case_list");
       $fatal(1);
@@ -212,13 +283,17 @@ module cal_search_tb;
       $fatal(1);
     end
 
-    while ($fscanf(list, "%s", name) == 1) begin
-      run_case(cases, name, message);
+    while ($fscanf(list, "%s %s %d %d %s", name, source, hold, start_held, previous) == 5) begin
+      run_case(cases, name, source, hold, start_held != 0, previous, message);
       cases++;
       if (message != "") begin
         failures++;
         $display("failed %s: %s", name, message);
       end
+    end
+    if (!$feof(list)) begin
+      $display("error: garbled line in %s", case_list);
+      $fatal(1);
     end
     $fclose(list);
 
@@ -239,7 +314,9 @@ module code_map_tb;
   logic [35:0]  en;
   logic [4:0]   lsb;
 
-  code_map dut (.clk, .code, .group_map, .d, .en, .lsb);
+  logic         rst_n = 1'b1;
+
+  code_map dut (.clk, .rst_n, .code, .group_map, .d, .en, .lsb);
 
   always #5 clk = ~clk;
 
@@ -312,6 +389,24 @@ module code_map_tb;
       end
     end
     $fclose(vectors);
+
+    // The reset clears the registers at once and holds them clear across clock edges.
+    @(negedge clk);
+    code = 10'h3ff;
+    group_map = {36{3'd5}};
+    @(negedge clk);
+    #2 rst_n = 1'b0;
+    #1 errors = (d !== '0 || en !== '0 || lsb !== '0);
+    repeat (2) @(negedge clk);
+    if (d !== '0 || en !== '0 || lsb !== '0) errors++;
+    rst_n = 1'b1;
+    @(negedge clk);
+    if (d !== {36{1'b1}} || en !== {36{1'b1}} || lsb !== 5'h1f) errors++;
+    cases++;
+    if (errors != 0) begin
+      failures++;
+      $display("failed code_map_reset: outputs not cleared by the reset or not restored after it");
+    end
 
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);

@@ -11,8 +11,10 @@ sys.path.insert(0, str(ROOT))
 from model.search import map_from_word, read_map, write_map  # noqa: E402
 
 BENCH = ROOT / "tb" / "cal_search_tb.sv"
+DIGITAL_BENCH = ROOT / "tb" / "dac_digital_tb.sv"
 SEARCH_RTL = ROOT / "rtl" / "cal_search.sv"
 CODE_MAP_RTL = ROOT / "rtl" / "code_map.sv"
+DIGITAL_RTL = [SEARCH_RTL, CODE_MAP_RTL, ROOT / "rtl" / "cal_sequencer.sv", ROOT / "rtl" / "dac_digital.sv"]
 
 
 class BenchError(RuntimeError):
@@ -25,9 +27,9 @@ def require_tools(*tools):
         raise BenchError(f"missing tool: {', '.join(missing)}")
 
 
-def compile_bench(top, rtl, output):
+def compile_bench(top, sources, output):
     require_tools("iverilog", "vvp")
-    command = ["iverilog", "-g2012", "-s", top, "-o", str(output), str(rtl), str(BENCH)]
+    command = ["iverilog", "-g2012", "-s", top, "-o", str(output), *(str(source) for source in sources)]
     run = subprocess.run(command, capture_output=True, text=True)
     if run.returncode != 0 or not Path(output).exists():
         raise BenchError(f"compile of {top} failed:\n{run.stdout}{run.stderr}")
@@ -42,9 +44,9 @@ def simulate(program, *plusargs):
 
 
 # The bench prints each figure once; anything else is a broken run.
-def summary(text):
+def summary(text, names=("cases", "failures")):
     figures = {}
-    for name in ("cases", "failures"):
+    for name in names:
         found = re.findall(rf"^{name} = (\d+)$", text, flags=re.MULTILINE)
         if len(found) != 1:
             raise BenchError(f"bench printed {len(found)} '{name}' lines:\n{text}")
@@ -74,9 +76,9 @@ def rtl_search(transcript_file, expected_map, work_dir):
     map_file.unlink(missing_ok=True)
     if expected_map is not None:
         write_map(map_file, expected_map)
-    (work_dir / "cases.txt").write_text(name + "\n")
+    (work_dir / "cases.txt").write_text(f"{name} {name} 1 0 -\n")
 
-    program = compile_bench("cal_search_tb", SEARCH_RTL, work_dir / "cal_search_tb.vvp")
+    program = compile_bench("cal_search_tb", [SEARCH_RTL, BENCH], work_dir / "cal_search_tb.vvp")
     text = run_search_bench(program, work_dir, work_dir / "cases.txt", show_map=True)
     figures = summary(text)
     if figures["cases"] != 1 or figures["failures"] != 0:
