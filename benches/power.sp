@@ -30,12 +30,49 @@ CPADN outn 0 2p
 * The loads draw from AVDD, so the output current is counted in the AVDD supply.
 .options reltol=1e-4 klu bypass=1
 .control
-save i(vavdd) i(vdvdd) v(avdd)
+save i(vavdd) i(vdvdd) v(avdd) @rloadp[i] @rloadn[i]
+
+* replica current
+* The 16 diode units of the replica mirror carry the current of the replica cells on IREP, which
+* no code moves, so an operating point gives it. Device currents are not saved in a transient.
+op
+let replica = 0
+let replica = replica + abs(@m.xdac.xcore.xbias.xmd0.msky130_fd_pr__pfet_01v8_lvt[id])
+let replica = replica + abs(@m.xdac.xcore.xbias.xmd1.msky130_fd_pr__pfet_01v8_lvt[id])
+let replica = replica + abs(@m.xdac.xcore.xbias.xmd2.msky130_fd_pr__pfet_01v8_lvt[id])
+let replica = replica + abs(@m.xdac.xcore.xbias.xmd3.msky130_fd_pr__pfet_01v8_lvt[id])
+let replica = replica + abs(@m.xdac.xcore.xbias.xmd4.msky130_fd_pr__pfet_01v8_lvt[id])
+let replica = replica + abs(@m.xdac.xcore.xbias.xmd5.msky130_fd_pr__pfet_01v8_lvt[id])
+let replica = replica + abs(@m.xdac.xcore.xbias.xmd6.msky130_fd_pr__pfet_01v8_lvt[id])
+let replica = replica + abs(@m.xdac.xcore.xbias.xmd7.msky130_fd_pr__pfet_01v8_lvt[id])
+let replica = replica + abs(@m.xdac.xcore.xbias.xmd8.msky130_fd_pr__pfet_01v8_lvt[id])
+let replica = replica + abs(@m.xdac.xcore.xbias.xmd9.msky130_fd_pr__pfet_01v8_lvt[id])
+let replica = replica + abs(@m.xdac.xcore.xbias.xmd10.msky130_fd_pr__pfet_01v8_lvt[id])
+let replica = replica + abs(@m.xdac.xcore.xbias.xmd11.msky130_fd_pr__pfet_01v8_lvt[id])
+let replica = replica + abs(@m.xdac.xcore.xbias.xmd12.msky130_fd_pr__pfet_01v8_lvt[id])
+let replica = replica + abs(@m.xdac.xcore.xbias.xmd13.msky130_fd_pr__pfet_01v8_lvt[id])
+let replica = replica + abs(@m.xdac.xcore.xbias.xmd14.msky130_fd_pr__pfet_01v8_lvt[id])
+let replica = replica + abs(@m.xdac.xcore.xbias.xmd15.msky130_fd_pr__pfet_01v8_lvt[id])
+set replica = "$&replica"
+
+* supply currents over 20 cycles
 tran 1n 250n 0 1n
 meas tran iavdd avg i(vavdd) from=50n to=250n
 meas tran idvdd avg i(vdvdd) from=50n to=250n
 meas tran supply avg v(avdd) from=50n to=250n
 let power = -(iavdd + idvdd) * supply * 1e3
 echo "p_mw = $&power"
+
+* power split
+let loads = @rloadp[i] + @rloadn[i]
+meas tran iloads avg loads from=50n to=250n
+let output_mw = abs(iloads) * supply * 1e3
+let replica_mw = $replica * supply * 1e3
+let digital_mw = -idvdd * supply * 1e3
+let bias_mw = power - output_mw - replica_mw - digital_mw
+echo "p_output_mw = $&output_mw"
+echo "p_replica_mw = $&replica_mw"
+echo "p_digital_mw = $&digital_mw"
+echo "p_bias_mw = $&bias_mw"
 .endc
 .end
