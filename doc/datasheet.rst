@@ -48,6 +48,74 @@ Ports of dac_core
      - supply
      - 1.71 V to 1.89 V, analog and driver supplies
 
+Ports of dac_digital
+--------------------
+
+dac_digital is the synthesisable logic that drives dac_core. It joins cal_search, cal_sequencer
+and code_map, and its outputs connect one to one to the dac_core inputs of the same names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - CLK
+     - input
+     - 100 MHz conversion clock, the same clock as dac_core's CLK
+   * - RST_N
+     - input
+     - asynchronous reset, active low; calibration starts when it is released
+   * - CODE[9:0]
+     - input
+     - converter code, taken on the rising edge of CLK
+   * - BYPASS
+     - input
+     - selects the fixed map, with no calibration
+   * - READY
+     - output
+     - high once a map is loaded; codes are converted only while it is high
+   * - Q
+     - input
+     - comparator decision from dac_core
+   * - D[35:0], EN[35:0], L[4:0]
+     - output
+     - cell data, cell enables and LSB data, registered by code_map
+   * - CA[35:0], CB[35:0]
+     - output
+     - calibration routing of each cell
+   * - CKEN, CMPCLK, CMPRST, CHOP, PD
+     - output
+     - driver clock enable and comparator controls
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Entered
+     - Outputs
+   * - reset
+     - RST_N low
+     - D, EN, L, CA and CB low, CMPRST and PD high, CKEN high, READY low
+   * - calibration
+     - RST_N released with BYPASS low, or BYPASS falling while no calibrated map is held
+     - code-0 current on the outputs, CODE ignored, READY low until the map is loaded
+   * - normal
+     - the end of calibration, READY high
+     - CODE converted through the calibrated map
+   * - bypass
+     - BYPASS high at the release of RST_N, or set in normal operation
+     - CODE converted through the fixed map, READY high, the comparator powered down
+
+RST_N is asserted at once and released on the clock through two flip-flops, and BYPASS passes
+through two flip-flops. A second reset clears the map, so calibration runs again when RST_N is
+released. Setting BYPASS in normal operation selects the fixed map once it has passed its flip-flops, and clearing
+it again returns to the calibrated map without a new search. A calibration once started runs to
+its end whatever BYPASS does.
+
 Normal operation
 ----------------
 
@@ -69,18 +137,19 @@ Calibration
 During calibration CKEN is low. Every cell not under comparison stays enabled with D low, so it
 conducts into OUTN and loads the array ground as in operation, while the cells under comparison have
 EN low and CA or CB route them to CALA and CALB. EN acts after the driver latch, so this state needs
-no clock once D low has been latched. Each comparison is decided twice, first with group A on CALA and then with group
-B on CALA. A decision d reads "the CALA side is larger". A is greater on (1, 0), B is greater on
-(0, 1), and any other pair is a tie, which counts as not greater. The search ranks the 36 cells,
-trims five, and folds the kept 31 four times. It takes 174 to 207 comparisons in the logic bench's
-trials.
+no clock once D low has been latched. The outputs carry the code-0 current throughout. Each
+comparison is decided twice, first with group A on CALA and then with group B on CALA. A decision d
+reads "the CALA side is larger". A is greater on (1, 0), B is greater on (0, 1), and any other pair
+is a tie, which counts as not greater. The search ranks the 36 cells, trims five, and folds the kept
+31 four times.
 
-The comparator decides one pair in 750 ns, with the times below counted from the moment CA and CB
-select the pair. PD must fall at least 0.5 us before the first decision, because the mirror gate
-takes about 0.4 us to settle after power-up. A comparison takes two decisions, so a search of 174
-to 207 comparisons lasts 0.26 ms to 0.31 ms. The dead-cell case runs exactly this timing at every
-corner, after a cell whose gate is grounded, and the comparator bench keeps the same times after the
-release of reset. Pass 3 of the function bench holds reset for 400 ns and takes 1 us a decision.
+cal_sequencer runs each decision in 100 cycles of the 100 MHz clock, with the times below counted
+from the clock edge at which CA, CB and EN select the pair. Before the first decision it clocks the
+ranking state into the drivers on four pulses, lowers CKEN on a falling edge, and lowers PD 0.515 us
+ahead, because the comparator mirror gate takes about 0.4 us to settle after power-up. Pass 3 of the
+function bench drives the transistor comparator with the same times. The dead-cell case releases
+reset after 200 ns, not 400 ns, and still leaves no error, so the sequencer's reset holds twice the
+time that the recovery from a dead cell needs.
 
 .. list-table::
    :header-rows: 1
@@ -88,15 +157,19 @@ release of reset. Pass 3 of the function bench holds reset for 400 ns and takes 
    * - Time
      - Event
    * - 0
-     - CA and CB select the pair, CMPRST rises and holds the integrating node, CHOP is low
-   * - 200 ns
+     - CA, CB and EN select the pair, CMPRST holds the integrating node, CHOP is low
+   * - 400 ns
      - CMPRST falls and the difference current starts to integrate
-   * - 325 ns to 575 ns
+   * - 525 ns to 775 ns
      - CHOP high swaps the two mirror devices for the middle half of the integration
-   * - 700 ns
+   * - 900 ns
      - CMPCLK rises, the StrongARM latch fires and the SR latch sets Q
-   * - 740 ns
+   * - 930 ns
+     - cal_sequencer takes Q as the decision
+   * - 960 ns
      - CMPCLK falls, Q holds until the next decision sets it
+   * - 1000 ns
+     - the next pair is selected
 
 MSB array layout
 ----------------
