@@ -112,9 +112,9 @@ Modes
 
 RST_N is asserted at once and released on the clock through two flip-flops, and BYPASS passes
 through two flip-flops. A second reset clears the map, so calibration runs again when RST_N is
-released. Setting BYPASS in normal operation selects the fixed map once it has passed its flip-
-flops, and clearing it again returns to the calibrated map without a new search. A calibration once
-started runs to its end whatever BYPASS does.
+released. Setting BYPASS in normal operation selects the fixed map once it has passed its
+flip-flops, and clearing it again returns to the calibrated map without a new search. A calibration
+once started runs to its end whatever BYPASS does.
 
 Normal operation
 ----------------
