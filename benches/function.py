@@ -1,8 +1,10 @@
 import os
+import re
 import resource
 import shutil
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -57,15 +59,15 @@ LINE_HOLD = 250e-9
 # 14 nA to 30 nA away from the value at 3e-6 and 1e-5 within 5 nA.
 DECISION_TIMING = dict(reltol=1e-5)
 
-# comparator decision timing from the start of a decision; reset covers the mirror's recovery
-# from the previous pair, and CHOP swaps the mirror for the middle half of the integration
+# Pass 3 runs cal_sequencer in d_cosim on a 100 MHz clock of its own. The sequencer latches the
+# ranking state and rests for 0.55 us, so its first decision starts within SEQUENCER_START, and
+# each decision then takes DECISION, back to back.
+SEQUENCER_START = 0.6e-6
 DECISION = 1.0e-6
-RESET_END = 0.40e-6
-CHOP_ON = RESET_END + 125e-9
-CHOP_OFF = RESET_END + 375e-9
-LATCH_AT = RESET_END + 500e-9
-READ_AT = LATCH_AT + 30e-9
-LATCH_END = LATCH_AT + 60e-9
+
+# A pair sits on the lines for this long before its reading, because a pair of single cells
+# settled within 20 nA in 200 ns in pass 1.
+LINE_SETTLE = 0.25e-6
 
 # the calibration lines are read over 100 ns of a reset, where CALA and CALB are joined
 LINE_WINDOW = 100e-9
@@ -81,6 +83,17 @@ LOGIC_OUTPUTS = (
     + [f"en{cell}" for cell in reversed(range(CELLS))]
     + [f"d{cell}" for cell in reversed(range(CELLS))]
 )
+
+# outputs of tb/cal_sequencer_cosim.sv in the order of its ports, each port most significant bit first
+SEQUENCER_OUTPUTS = (
+    [f"ca{cell}" for cell in reversed(range(CELLS))]
+    + [f"cb{cell}" for cell in reversed(range(CELLS))]
+    + [f"en{cell}" for cell in reversed(range(CELLS))]
+    + [f"d{cell}" for cell in reversed(range(CELLS))]
+    + [f"lsb{bit}" for bit in reversed(range(LSB_BITS))]
+    + ["clock_pin", "cken_inverted", "cmpclk", "cmprst_inverted", "chop", "pd_inverted"]
+)
+INVERTED_PINS = ("cken", "cmprst", "pd")
 
 
 class BenchError(RuntimeError):
@@ -113,7 +126,12 @@ def clock_points(rising_edges):
     return points
 
 
-def circuit(rising_edges, vdd):
+def clock_source(rising_edges, vdd):
+    return "VCLK clk_source 0 " + pwl(clock_points(rising_edges), vdd)
+
+
+# Pass 3 gives no clock source here, because its logic drives clk_source.
+def circuit(clock):
     return "\n".join([
         "* supplies and reference",
         "VAVDD avdd 0 {vdd}",
@@ -122,7 +140,7 @@ def circuit(rising_edges, vdd):
         "RIREF iref avdd 10meg",
         "",
         "* clock pin through the source impedance",
-        "VCLK clk_source 0 " + pwl(clock_points(rising_edges), vdd),
+    ] + ([clock] if clock else []) + [
         "RCLK clk_source clk 50",
         "",
         "* output loads, with ammeters on the supply side",
@@ -279,11 +297,15 @@ def logic_sources(events, registers, vdd):
 # the data level that the logic sources hold from time zero.
 def latch_nodesets(events, registers, vdd):
     changes = logic_changes(events, registers)
+    return first_level_nodesets({pin: values[0][1] for pin, values in changes.items()}, vdd)
+
+
+def first_level_nodesets(first_levels, vdd):
     drivers = [(f"xdrv{cell}", f"d{cell}") for cell in range(CELLS)]
     drivers += [(f"xldrv{bit}", f"lsb{bit}") for bit in range(LSB_BITS)]
     lines = []
     for instance, pin in drivers:
-        level = changes[pin][0][1]
+        level = first_levels[pin]
         lines.append(f".nodeset v(xcore.{instance}.m1)={level * vdd:g} v(xcore.{instance}.m2)={(1 - level) * vdd:g}")
     return "\n".join(lines) + "\n"
 
@@ -336,28 +358,38 @@ def latch_edges(events):
     return sorted(edges)
 
 
-# The passes run without a warning at every corner, so any line that warns or reports an error
-# fails its pass.
+# The passes run without a warning at every corner, so any line that warns, reports an error or
+# carries a message from an XSPICE device fails its pass.
 def warning_lines(text):
-    return [line for line in text.splitlines() if "warning" in line.lower() or "error" in line.lower()]
+    return [line for line in text.splitlines()
+            if any(word in line.lower() for word in ("warning", "error", "message:"))]
+
+
+SPICE_INIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n"
 
 
 def prepare_pass(folder, header, netlist, events, stop, saves, timing, registers):
     vdd = float(os.environ["SIGNOFF_VDD"])
+    logic = logic_sources(events, registers, vdd) + latch_nodesets(events, registers, vdd)
+    return launch_pass(folder, header, netlist, clock_source(rising_edges(events), vdd), logic, stop, saves,
+                       timing, SPICE_INIT)
+
+
+def launch_pass(folder, header, netlist, clock, logic, stop, saves, timing, spice_init):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "record.txt").unlink(missing_ok=True)
-    (folder / "circuit.sp").write_text(circuit(rising_edges(events), vdd))
-    (folder / "logic.sp").write_text(logic_sources(events, registers, vdd) + latch_nodesets(events, registers, vdd))
+    (folder / "circuit.sp").write_text(circuit(clock))
+    (folder / "logic.sp").write_text(logic)
     (folder / "pass.sp").write_text(deck(header, netlist, stop, saves, timing["reltol"]))
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n")
+    (folder / ".spiceinit").write_text(spice_init)
     log = open(folder / "pass.log", "w")
     return subprocess.Popen(["ngspice", "-b", "pass.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
 
 
-def finish_pass(folder, process, columns):
+def finish_pass(folder, process, columns, clear_expected=lambda text: text):
     if process.wait() != 0:
         raise BenchError(f"ngspice stopped with code {process.returncode} in {folder}, see pass.log")
-    warnings = warning_lines((folder / "pass.log").read_text(errors="replace"))
+    warnings = warning_lines(clear_expected((folder / "pass.log").read_text(errors="replace")))
     if warnings:
         raise BenchError(f"ngspice warned in {folder}: " + "; ".join(warnings[:5]))
     if not (folder / "record.txt").exists():
@@ -457,55 +489,204 @@ def selection(cala, calb):
     return {"cken": 0, "pd": 0, "cmprst": 1, "enable": ALL_CELLS & ~(cala | calb), **line_pins(cala, calb)}
 
 
-def decision_events(start, cala, calb):
-    selected = selection(cala, calb)
-    released = dict(selected, cmprst=0)
-    return [
-        (start, selected),
-        (start + RESET_END, released),
-        (start + CHOP_ON, dict(released, chop=1)),
-        (start + CHOP_OFF, released),
-        (start + LATCH_AT, dict(released, cmpclk=1)),
-        (start + LATCH_END, released),
-    ]
-
-
-# While the comparator decides, every cell is enabled with D low and conducts into OUTN, as in
-# operation, and only the cells under comparison leave it for CALA or CALB. The ranking state is
-# latched while the clock still runs, and CKEN falls only once the drivers have taken it, so the
-# gated clock never cuts a pulse. The first pair sits on the lines from time zero, because with
-# empty lines at the operating point the first readings moved by up to 85 nA over 1.5 us.
+# In the ranking state every cell is enabled with D low and conducts into OUTN, as in operation,
+# and only the cells on the lines leave it for CALA or CALB. The ranking state is latched while the
+# clock still runs, and CKEN falls only once the drivers have taken it, so the gated clock never
+# cuts a pulse. The first pair sits on the lines from time zero, because with empty lines at the
+# operating point the first readings moved by up to 85 nA over 1.5 us.
 def ranking_events(cala, calb):
     ranking_map = [model_search.OFF if ((cala | calb) >> cell) & 1 else model_search.G16 for cell in range(CELLS)]
     ranking = dict(conversion(ranking_map, 0), pd=0, **line_pins(cala, calb))
     return [(LOAD_AT, ranking), (LOAD_AT + CLOCK_DELAY + CLOCK_HIGH + 10e-9, dict(ranking, cken=0))]
 
 
-def decision_schedule(pairs):
-    events = ranking_events(pairs[0].cala, pairs[0].calb)
-    moments = []
-    windows = []
-    start = FIRST_STEP
-    for pair in pairs:
-        for cala, calb in ((pair.cala, pair.calb), (pair.calb, pair.cala)):
-            events += decision_events(start, cala, calb)
-            windows.append((start + RESET_END - READ_GUARD - LINE_WINDOW, start + RESET_END - READ_GUARD))
-            moments.append(start + READ_AT)
-            start += DECISION
-    return events, windows, moments, start
+# each pair in both orders, the pair's own order first
+def sequencer_requests(pairs):
+    return [order for pair in pairs for order in ((pair.cala, pair.calb), (pair.calb, pair.cala))]
 
 
+def compile_sequencer(folder):
+    if shutil.which("iverilog") is None:
+        raise BenchError("iverilog is missing")
+    compiled = subprocess.run(["iverilog", "-g2012", "-s", "cal_sequencer_cosim", "-o", "sequencer.vvp", str(ROOT / "rtl" / "cal_sequencer.sv"),
+                               str(ROOT / "rtl" / "code_map.sv"), str(ROOT / "tb" / "cal_sequencer_cosim.sv")],
+                              cwd=folder, capture_output=True, text=True)
+    if compiled.returncode != 0 or compiled.stderr.strip():
+        raise BenchError(f"the sequencer wrapper does not compile cleanly:\n{compiled.stderr}")
+
+
+# The logic drives every pin through a bridge with 100 ps edges into the same 500 ohm as the other
+# passes, and reads Q through a bridge whose middle third gives an unknown answer.
+def sequencer_logic(vdd):
+    pins = [name for name in SEQUENCER_OUTPUTS if name != "clock_pin" and not name.endswith("_inverted")]
+    pins += list(INVERTED_PINS)
+    return "\n".join([
+        "* cal_sequencer and code_map in Icarus",
+        '.model sequencer_logic d_cosim simulation="ivlng" sim_args=["sequencer.vvp"] delay=100p',
+        "Asequencer [s_q] [" + " ".join(f"s_{name}" for name in SEQUENCER_OUTPUTS) + "] sequencer_logic",
+        "",
+        "* comparator answer into the logic",
+        f".model answer_bridge adc_bridge(in_low={0.25 * vdd:g} in_high={0.75 * vdd:g} rise_delay=100p fall_delay=100p)",
+        "Aanswer [q] [s_q] answer_bridge",
+        "",
+        "* pins high in reset, sent inverted",
+        ".model pin_inverter d_inverter(rise_delay=100p fall_delay=100p)",
+    ] + [f"Ainvert_{name} s_{name}_inverted s_{name} pin_inverter" for name in INVERTED_PINS] + [
+        "",
+        "* logic pins and the clock source",
+        f".model logic_pin dac_bridge(out_low=0 out_high={vdd:g} t_rise=100p t_fall=100p)",
+        "Apins [" + " ".join(f"s_{name}" for name in pins + ["clock_pin"]) + "] ["
+        + " ".join([f"b_{name}" for name in pins] + ["clk_source"]) + "] logic_pin",
+        "",
+    ])
+
+
+def pass_three_stop(requests):
+    return SEQUENCER_START + len(requests) * DECISION
+
+
+# code_map's reset holds every D and L low, so each master latch starts low
 def start_pass_three(folder, header, netlist, pairs):
-    events, windows, moments, stop = decision_schedule(pairs)
-    process = prepare_pass(folder, header, netlist, events, stop, LINE_SAVES, DECISION_TIMING,
-                           model_registers(events))
-    return process, windows, moments, latch_edges(events)
-
-
-def finish_pass_three(folder, process, windows, moments, edges):
-    time, (q_voltage, cala_wire, calb_wire) = finish_pass(folder, process, 3)
     vdd = float(os.environ["SIGNOFF_VDD"])
-    answers = measure.decisions(time, q_voltage, moments, vdd, edges, EDGE_GUARD)
+    requests = sequencer_requests(pairs)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "sequencer.txt").unlink(missing_ok=True)
+    (folder / "requests.txt").write_text("".join(f"{cala:09x} {calb:09x}\n" for cala, calb in requests))
+    compile_sequencer(folder)
+    logic = sequencer_logic(vdd) + first_level_nodesets(dict.fromkeys(LOGIC_OUTPUTS, 0), vdd)
+
+    # Any XSPICE device lowers trtol from 7 to 1 and doubles the points, so xtrtol restores the
+    # truncation tolerance of the other passes.
+    process = launch_pass(folder, header, netlist, "", logic, pass_three_stop(requests), LINE_SAVES, DECISION_TIMING,
+                          SPICE_INIT + "set xtrtol=7\n")
+    return process, requests
+
+
+@dataclass(frozen=True)
+class Decision:
+    cala: int
+    calb: int
+    select: float
+    release: float
+    latch: float
+    read: float
+    answer: int
+
+
+# The wrapper writes one line for each pin edge and answer: the kind, the time in picoseconds,
+# then the level, the two masks, or the two masks and the answer.
+RECORD_FIELDS = {"clock": 1, "select": 2, "reset": 1, "latch": 1, "answer": 3}
+
+
+def record_lines(path):
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise measure.MeasurementError(f"cannot read the sequencer record: {error}") from error
+    lines = []
+    previous = 0
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        try:
+            if not fields or fields[0] not in RECORD_FIELDS or len(fields) != 2 + RECORD_FIELDS[fields[0]]:
+                raise ValueError
+            moment = int(fields[1])
+            values = [int(field, 16) for field in fields[2:]]
+        except ValueError:
+            raise measure.MeasurementError(f"line {number} of the sequencer record is garbled: {line!r}") from None
+        if fields[0] != "select" and values[-1] not in (0, 1):
+            raise measure.MeasurementError(f"line {number} of the sequencer record holds no level: {line!r}")
+        if moment < previous:
+            raise measure.MeasurementError(f"the sequencer record runs backwards at line {number}")
+        previous = moment
+        lines.append((fields[0], moment / 1e12, values))
+    return lines
+
+
+# Each answer must follow its own pair's selection, reset release and latch edge, and be read
+# inside the latch pulse clear of both its edges, and the answers must come in the order asked.
+def read_sequencer_record(path, requests):
+    edges = []
+    decisions = []
+    pair = select = release = latch = answered = None
+    for kind, moment, values in record_lines(path):
+        if kind in ("clock", "latch"):
+            edges.append(moment)
+        if kind == "select":
+            pair, select, release, latch = tuple(values), moment, None, None
+        elif kind == "reset" and values == [0] and select is not None:
+            release = moment
+        elif kind == "latch" and values == [1]:
+            latch = moment
+        elif kind == "latch":
+            if answered is not None:
+                if moment - answered.read < EDGE_GUARD:
+                    raise measure.MeasurementError(f"the sequencer read Q at {answered.read:.6g} s, "
+                                                   f"within {EDGE_GUARD:.3g} s of the latch falling")
+                decisions.append(answered)
+            latch = answered = None
+        elif kind == "answer":
+            if tuple(values[:2]) != pair or None in (select, release, latch) or not select < release < latch:
+                raise measure.MeasurementError(f"the sequencer answered at {moment:.6g} s outside a decision")
+            if moment - latch < EDGE_GUARD:
+                raise measure.MeasurementError(f"the sequencer read Q at {moment:.6g} s, "
+                                               f"within {EDGE_GUARD:.3g} s of the latch rising")
+            answered = Decision(*pair, select, release, latch, moment, values[2])
+    if answered is not None:
+        raise measure.MeasurementError("the record ends before the latch of the last answer falls")
+    asked = [(decision.cala, decision.calb) for decision in decisions]
+    if asked != list(requests):
+        raise measure.MeasurementError(f"the sequencer answered {len(asked)} comparisons, not the {len(requests)} "
+                                       "asked in their order")
+    return sorted(edges), decisions
+
+
+# each pair read on the lines in reset, after it has settled and before the comparator is released
+def decision_windows(decisions):
+    windows = []
+    for decision in decisions:
+        start, stop = decision.release - READ_GUARD - LINE_WINDOW, decision.release - READ_GUARD
+        if start < decision.select + LINE_SETTLE:
+            raise measure.MeasurementError(f"the pair selected at {decision.select:.6g} s is read before it settles")
+        windows.append((start, stop))
+    return windows
+
+
+# Icarus runs ahead of ngspice when ngspice rejects a step that d_cosim has already run the logic
+# to, and both the Icarus shim and d_cosim then report the two times. The logic's outputs still
+# land at their own times plus the bridge delay, and its only input, Q, is read 30 ns after the
+# latch edge, so a reversal shorter than the edge guard is expected. Any other line that warns, and
+# any other message from an XSPICE device, fails the pass.
+TIME_REVERSALS = (
+    re.compile(r"^Error: time reversal \((?P<ahead>\S+)->(?P<behind>\S+)\) in Icarus Shim VPI!\n", re.M),
+    re.compile(r"^Instance: asequencer +Message: XSPICE time is behind vtime:\n"
+               r"XSPICE +(?P<behind>\S+)\nCosim +(?P<ahead>\S+)\n", re.M),
+)
+
+
+def clear_time_reversals(text):
+    def clear(match):
+        try:
+            ahead, behind = float(match["ahead"]), float(match["behind"])
+        except ValueError:
+            return match[0]
+        return "" if 0 <= ahead - behind < EDGE_GUARD else match[0]
+
+    for pattern in TIME_REVERSALS:
+        text = pattern.sub(clear, text)
+    return text
+
+
+# The answers are the sequencer's, and Q read from the record at the same moment must agree.
+def finish_pass_three(folder, process, requests):
+    time, (q_voltage, cala_wire, calb_wire) = finish_pass(folder, process, 3, clear_time_reversals)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    edges, decisions = read_sequencer_record(folder / "sequencer.txt", requests)
+    answers = [decision.answer for decision in decisions]
+    levels = measure.decisions(time, q_voltage, [decision.read for decision in decisions], vdd, edges, EDGE_GUARD)
+    if levels != answers:
+        raise measure.MeasurementError(f"the sequencer read {answers} where Q shows {levels}")
+    windows = decision_windows(decisions)
     differences = [cala - calb for cala, calb in line_currents(time, cala_wire, calb_wire, windows, edges)]
     return answers, differences
 

@@ -247,3 +247,30 @@ one vector register take 0.4 s for the same cycles.
 
 Icarus compared a string against the items of a case statement as vectors of the widest item and
 reported an operand width mismatch, so the bench chooses its scenario with if and else.
+
+Pass 3 on the sequencer
+-----------------------
+
+Pass 3 drove the comparator pins from PWL sources that the bench wrote on the sequencer's intended
+timing. It now runs rtl/cal_sequencer.sv and code_map in d_cosim through tb/cal_sequencer_cosim.sv,
+which asks for each firm pair in both orders as cal_search does and records every pin edge and each
+answer the sequencer read. The bench takes those answers, checks each against Q at the same moment,
+and reads each pair on the lines in the 100 ns before the release that the record gives.
+
+d_cosim holds every output at zero through the operating point, which would have started the
+comparator out of reset and powered with the clock gated. The wrapper sends CKEN, CMPRST and PD
+inverted and d_inverter gates restore them, so the operating point is the reset state of the logic
+with every cell disabled. The sequencer enables all 36 cells at the first clock edge, which kicks VBN
+by 31 mV and VBC by 0.3 V. Both settle to the solver's scatter in about 1.5 us, while the sequencer
+rests 0.5 us before its first decision, so the first reading of a run sees VBN about 0.3 mV high.
+The bench raises the first request at once, as cal_search does, and so decides on the chip's timing.
+
+Each time ngspice rejects a step that d_cosim has already run Icarus to, the Icarus shim prints a
+time reversal error and d_cosim reports that XSPICE time is behind. Both came only during the six
+clock pulses at the start, by up to 1.9 ns, and the bench accepts them below 5 ns and fails on any
+other message.
+
+Any XSPICE device lowers trtol from 7 to 1, and set xtrtol=7 restores it. At reltol 1e-5 the two
+orders of a pair then read up to 24 nA further from their values at 3e-6 than the PWL pass did, in
+the same direction for both orders, so the pair's difference moved by 6 nA at most. At 3e-6 the old
+and new pass gave pair differences within 2.2 nA of each other.

@@ -1,3 +1,6 @@
+import re
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -157,15 +160,6 @@ def firm_pairs():
     return [measure.Pair(0xff, 0xff00, 8, 2.3, 1), measure.Pair(1 << 3, 1 << 9, 1, -0.62, -1)]
 
 
-def test_decision_readings_keep_clear_of_the_latch_edges():
-    events, windows, moments, stop = function.decision_schedule(firm_pairs())
-    edges = function.latch_edges(events)
-    assert len(moments) == len(windows) == 4
-    for start, stop_read in windows + [(moment, moment) for moment in moments]:
-        measure.check_clear_of_edges(start, stop_read, edges, function.EDGE_GUARD)
-    assert moments[-1] < stop
-
-
 @pytest.mark.parametrize("offset", [0.0, 4e-9, -4.9e-9])
 def test_a_read_near_a_latch_edge_fails(offset):
     time = np.linspace(0, 2e-6, 2001)
@@ -204,12 +198,8 @@ def test_pass_one_reads_each_cell_once_with_the_rest_enabled():
     assert windows[-1][1] < stop
 
 
-@pytest.mark.parametrize("schedule, cala, calb", [
-    (lambda: function.line_schedule()[0], 1, 2),
-    (lambda: function.decision_schedule(firm_pairs())[0], 0xff, 0xff00),
-])
-def test_the_first_pair_sits_on_the_lines_from_time_zero(schedule, cala, calb):
-    events = schedule()
+def test_the_first_pair_sits_on_the_lines_from_time_zero():
+    events, cala, calb = function.line_schedule()[0], 1, 2
     changes = function.logic_changes(events, function.model_registers(events))
     for cell in range(CELLS):
         on_a, on_b = (cala >> cell) & 1, (calb >> cell) & 1
@@ -226,31 +216,185 @@ def test_line_currents_keep_the_order_of_the_lines():
     assert [current for pair in currents for current in pair] == pytest.approx([64.5e-6, 63.5e-6] * 2)
 
 
-# pass 3 ranking state
+# pass 3 logic in the simulator
 
-def test_decisions_take_only_the_compared_cells_off_outn():
-    events, _, _, _ = function.decision_schedule(firm_pairs())
-    changes = function.logic_changes(events, function.model_registers(events))
-    during = function.FIRST_STEP + 100e-9
-    compared = 0xff | 0xff00
-    for cell in range(CELLS):
-        level = [level for time, level in changes[f"en{cell}"] if time <= during][-1]
-        assert level == (0 if (compared >> cell) & 1 else 1)
-        assert all(level == 0 for _, level in changes[f"d{cell}"])
-    assert [level for time, level in changes["ca0"] if time <= during][-1] == 1
-    assert [level for time, level in changes["cb8"] if time <= during][-1] == 1
+def wrapper_output_bits():
+    text = (function.ROOT / "tb" / "cal_sequencer_cosim.sv").read_text()
+    ports = re.findall(r"output\s+logic\s+(?:\[(\d+):0\]\s+)?(\w+)", text)
+    return [(int(high) + 1 if high else 1, name) for high, name in ports]
 
 
-def test_ranking_state_is_latched_before_the_clock_is_gated():
-    events, _, _, _ = function.decision_schedule(firm_pairs())
-    rising = function.rising_edges(events)
-    gated = min(time for time, state in events if not state.get("cken"))
-    assert len(rising) == 1
-    assert rising[0] + function.CLOCK_HIGH + function.EDGE < gated
-    assert all(level == 1 for time, level in function.logic_changes(events, function.model_registers(events))["en20"])
+def test_sequencer_outputs_follow_the_wrapper_ports():
+    ports = wrapper_output_bits()
+    assert sum(width for width, _ in ports) == len(function.SEQUENCER_OUTPUTS)
+    names = [name for _, name in ports]
+    assert names[:2] == ["ca_high", "ca_low"] and function.SEQUENCER_OUTPUTS[:2] == ["ca35", "ca34"]
+    assert names[-6:] == list(function.SEQUENCER_OUTPUTS[-6:])
 
 
-# pass 3 records
+def test_every_logic_pin_has_one_bridge():
+    text = function.sequencer_logic(1.8)
+    bridge = next(line for line in text.splitlines() if line.startswith("Apins"))
+    inputs, outputs = (part.split() for part in re.findall(r"\[([^\]]*)\]", bridge))
+    assert len(inputs) == len(outputs)
+    assert sorted(outputs) == sorted([f"b_{name}" for name in function.LOGIC_OUTPUTS + function.PIN_BITS]
+                                     + ["clk_source"])
+    assert dict(zip(outputs, inputs))["clk_source"] == "s_clock_pin"
+    for name in function.INVERTED_PINS:
+        assert dict(zip(outputs, inputs))[f"b_{name}"] == f"s_{name}"
+        assert f"Ainvert_{name} s_{name}_inverted s_{name} pin_inverter" in text
+    assert "in_low=0.45 in_high=1.35" in text
+
+
+def test_requests_hold_each_pair_in_both_orders():
+    assert function.sequencer_requests(firm_pairs()) == [(0xff, 0xff00), (0xff00, 0xff), (1 << 3, 1 << 9),
+                                                         (1 << 9, 1 << 3)]
+
+
+@pytest.fixture(scope="module")
+def wrapper_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("wrapper")
+    requests = function.sequencer_requests(firm_pairs())
+    (folder / "requests.txt").write_text("".join(f"{cala:09x} {calb:09x}\n" for cala, calb in requests))
+    sources = [function.ROOT / "rtl" / "cal_sequencer.sv", function.ROOT / "rtl" / "code_map.sv",
+               function.ROOT / "tb" / "cal_sequencer_cosim.sv",
+               function.ROOT / "tests" / "cases" / "cal_sequencer_cosim_top.sv"]
+    subprocess.run(["iverilog", "-g2012", "-s", "cal_sequencer_cosim_top", "-o", "top.vvp"] + [str(source) for source in sources],
+                   cwd=folder, check=True)
+    run = subprocess.run(["vvp", "-n", "top.vvp"], cwd=folder, check=True, capture_output=True, text=True)
+    pins = [line.split()[1:] for line in run.stdout.splitlines() if line.startswith("pins")]
+    return folder, requests, pins
+
+
+def test_wrapper_record_gives_the_sequencer_timing(wrapper_run):
+    folder, requests, _ = wrapper_run
+    edges, decisions = function.read_sequencer_record(folder / "sequencer.txt", requests)
+    assert [decision.answer for decision in decisions] == [0, 1, 0, 1]
+    first = 575e-9
+    for index, decision in enumerate(decisions):
+        start = first + index * function.DECISION
+        assert (decision.cala, decision.calb) == requests[index]
+        assert [decision.select, decision.release, decision.latch, decision.read] == pytest.approx(
+            [start, start + 400e-9, start + 900e-9, start + 930e-9], rel=0, abs=1e-15)
+    assert function.decision_windows(decisions)[0] == pytest.approx((first + 294e-9, first + 394e-9), rel=1e-12)
+    assert edges[-1] < function.pass_three_stop(requests)
+
+
+def test_wrapper_latches_the_ranking_state_before_the_clock_is_gated(wrapper_run):
+    folder, requests, _ = wrapper_run
+    lines = function.record_lines(folder / "sequencer.txt")
+    clock = [(moment, level) for kind, moment, (level,) in
+             ((kind, moment, values) for kind, moment, values in lines if kind == "clock")]
+    first_select = next(moment for kind, moment, _ in lines if kind == "select")
+    assert len(clock) >= 4 and clock[-1][1] == 0
+    assert clock[-1][0] < first_select - function.LINE_SETTLE
+    for (rise, high), (fall, low) in zip(clock[0::2], clock[1::2]):
+        assert (high, low) == (1, 0)
+        assert fall - rise == pytest.approx(5e-9, rel=1e-9)
+
+
+def test_wrapper_takes_only_the_compared_cells_off_outn(wrapper_run):
+    _, requests, pins = wrapper_run
+    assert len(pins) == len(requests)
+    for (cala, calb), fields in zip(requests, pins):
+        ca, cb, enable, data, lsb = (int(field, 16) for field in fields[1:6])
+        assert (ca, cb) == (cala, calb)
+        assert enable == function.ALL_CELLS & ~(cala | calb)
+        assert data == 0 and lsb == 0
+        assert fields[6:] == ["1", "1", "1", "0"]
+
+
+# pass 3 sequencer record
+
+def sequencer_record(requests, answers, read_after=930_000, end_at=960_000):
+    lines = ["clock 5000 1", "clock 10000 0", "clock 15000 1", "clock 20000 0"]
+    for index, ((cala, calb), answer) in enumerate(zip(requests, answers)):
+        select = 575_000 + index * 1_000_000
+        lines.append(f"select {select} {cala:09x} {calb:09x}")
+        if index:
+            lines.append(f"reset {select} 1")
+        lines += [f"reset {select + 400_000} 0", f"latch {select + 900_000} 1",
+                  f"answer {select + read_after} {cala:09x} {calb:09x} {answer}", f"latch {select + end_at} 0"]
+    return "\n".join(sorted(lines, key=lambda line: int(line.split()[1]))) + "\n"
+
+
+def read_record(tmp_path, text, requests):
+    (tmp_path / "sequencer.txt").write_text(text)
+    return function.read_sequencer_record(tmp_path / "sequencer.txt", requests)
+
+
+def test_record_known_answers(tmp_path):
+    requests = function.sequencer_requests(firm_pairs())
+    edges, decisions = read_record(tmp_path, sequencer_record(requests, [1, 0, 0, 1]), requests)
+    assert [decision.answer for decision in decisions] == [1, 0, 0, 1]
+    assert decisions[2] == function.Decision(1 << 3, 1 << 9, 2575e-9, 2975e-9, 3475e-9, 3505e-9, 0)
+    assert edges[:4] == pytest.approx([5e-9, 10e-9, 15e-9, 20e-9], rel=1e-12)
+    assert len(edges) == 4 + 2 * len(requests)
+
+
+def test_a_missing_record_fails(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        function.read_sequencer_record(tmp_path / "sequencer.txt", [(1, 2)])
+
+
+@pytest.mark.parametrize("old, new", [
+    ("answer 1505000 0000000ff 00000ff00 1", "answer 1505000 0000000ff 00000ff00 x"),
+    ("answer 1505000 0000000ff 00000ff00 1", "answer 1505000 0000000ff 1"),
+    ("answer 1505000 0000000ff 00000ff00 1", "answer 1505000 0000000ff 00000ff00 2"),
+    ("select 575000", "select 5.75e5"),
+    ("latch 1475000 1", "latch 1475000 z"),
+    ("latch 1475000 1", "strobe 1475000 1"),
+    ("reset 975000 0", "reset 975000 0\n"),
+    ("reset 975000 0", "reset 975000 0\nclock 1000 1"),
+])
+def test_a_garbled_record_fails(tmp_path, old, new):
+    requests = function.sequencer_requests(firm_pairs())
+    text = sequencer_record(requests, [1, 0, 0, 1])
+    assert old in text
+    with pytest.raises(measure.MeasurementError):
+        read_record(tmp_path, text.replace(old, new, 1), requests)
+
+
+def test_a_record_missing_an_answer_fails(tmp_path):
+    requests = function.sequencer_requests(firm_pairs())
+    text = sequencer_record(requests[:3], [1, 0, 0])
+    with pytest.raises(measure.MeasurementError):
+        read_record(tmp_path, text, requests)
+
+
+@pytest.mark.parametrize("read_after, end_at", [(902_000, 960_000), (870_000, 960_000), (930_000, 934_000),
+                                                (965_000, 960_000)])
+def test_an_answer_read_at_the_wrong_moment_fails(tmp_path, read_after, end_at):
+    requests = function.sequencer_requests(firm_pairs())
+    text = sequencer_record(requests, [1, 0, 0, 1], read_after, end_at)
+    with pytest.raises(measure.MeasurementError):
+        read_record(tmp_path, text, requests)
+
+
+def test_answers_in_swapped_orders_fail(tmp_path):
+    requests = function.sequencer_requests(firm_pairs())
+    swapped = [requests[1], requests[0]] + requests[2:]
+    text = sequencer_record(swapped, [0, 1, 0, 1])
+    read_record(tmp_path, text, swapped)
+    with pytest.raises(measure.MeasurementError):
+        read_record(tmp_path, text, requests)
+
+
+def test_an_answer_for_another_pair_fails(tmp_path):
+    requests = function.sequencer_requests(firm_pairs())
+    text = sequencer_record(requests, [1, 0, 0, 1]).replace("answer 1505000 0000000ff 00000ff00",
+                                                            "answer 1505000 00000ff00 0000000ff")
+    with pytest.raises(measure.MeasurementError):
+        read_record(tmp_path, text, requests)
+
+
+def test_a_pair_read_before_it_settles_fails():
+    early = function.Decision(1, 2, 1e-6, 1.2e-6, 1.7e-6, 1.73e-6, 1)
+    with pytest.raises(measure.MeasurementError):
+        function.decision_windows([early])
+
+
+# pass 3 readings
 
 class FinishedProcess:
     returncode = 0
@@ -259,56 +403,71 @@ class FinishedProcess:
         return 0
 
 
-def write_pass_three(folder, q_levels, wire_a, wire_b, log="Note: no compatibility mode selected\n"):
-    events, windows, moments, stop = function.decision_schedule(firm_pairs())
-    time = np.linspace(0, stop, 40001)
+def write_pass_three(folder, answers, q_levels, wire_a, wire_b, log="Note: no compatibility mode selected\n"):
+    requests = function.sequencer_requests(firm_pairs())
+    folder.mkdir(exist_ok=True)
+    (folder / "sequencer.txt").write_text(sequencer_record(requests, answers))
+    _, decisions = function.read_sequencer_record(folder / "sequencer.txt", requests)
+    windows = function.decision_windows(decisions)
+    time = np.linspace(0, function.pass_three_stop(firm_pairs() * 2), 40001)
     q_voltage = np.zeros_like(time)
-    for moment, level in zip(moments, q_levels):
-        q_voltage[(time > moment - 60e-9) & (time < moment + 20e-9)] = level
+    for decision, level in zip(decisions, q_levels):
+        q_voltage[(time > decision.read - 20e-9) & (time < decision.read + 20e-9)] = level
     cala = np.zeros_like(time)
     calb = np.zeros_like(time)
     for (start, end), current_a, current_b in zip(windows, wire_a, wire_b):
         inside = (time > start - 20e-9) & (time < end + 20e-9)
         cala[inside] = current_a
         calb[inside] = current_b
-    folder.mkdir(exist_ok=True)
     np.savetxt(folder / "record.txt", np.column_stack([time, q_voltage, time, cala, time, calb]))
     (folder / "pass.log").write_text(log)
-    return windows, moments, function.latch_edges(events)
+    return requests
 
 
-def finish_three(tmp_path, monkeypatch, q_levels, wire_a, wire_b, **options):
+def finish_three(tmp_path, monkeypatch, answers, q_levels, wire_a, wire_b, **options):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    windows, moments, edges = write_pass_three(tmp_path / "pass3", q_levels, wire_a, wire_b, **options)
-    return function.finish_pass_three(tmp_path / "pass3", FinishedProcess(), windows, moments, edges)
+    requests = write_pass_three(tmp_path / "pass3", answers, q_levels, wire_a, wire_b, **options)
+    return function.finish_pass_three(tmp_path / "pass3", FinishedProcess(), requests)
 
 
-def test_q_high_reads_one_and_low_reads_zero(tmp_path, monkeypatch):
-    answers, _ = finish_three(tmp_path, monkeypatch, [1.75, 0.05, 0.02, 1.79], [-512e-6] * 4, [-512e-6] * 4)
+def test_the_sequencer_answers_agree_with_q(tmp_path, monkeypatch):
+    answers, _ = finish_three(tmp_path, monkeypatch, [1, 0, 0, 1], [1.75, 0.05, 0.02, 1.79], [-512e-6] * 4,
+                              [-512e-6] * 4)
     assert answers == [1, 0, 0, 1]
+
+
+@pytest.mark.parametrize("answers", [[0, 0, 0, 1], [1, 0, 1, 1]])
+def test_an_answer_against_q_fails(tmp_path, monkeypatch, answers):
+    with pytest.raises(measure.MeasurementError):
+        finish_three(tmp_path, monkeypatch, answers, [1.75, 0.05, 0.02, 1.79], [-512e-6] * 4, [-512e-6] * 4)
 
 
 def test_q_between_the_rails_is_no_answer(tmp_path, monkeypatch):
     with pytest.raises(measure.MeasurementError):
-        finish_three(tmp_path, monkeypatch, [1.75, 0.9, 0.02, 1.79], [-512e-6] * 4, [-512e-6] * 4)
+        finish_three(tmp_path, monkeypatch, [1, 0, 0, 1], [1.75, 0.9, 0.02, 1.79], [-512e-6] * 4, [-512e-6] * 4)
 
 
 def test_line_difference_is_drawn_current_a_minus_b(tmp_path, monkeypatch):
     wire_a = [-514.3e-6, -512.0e-6, -64.6e-6, -64.0e-6]
     wire_b = [-512.0e-6, -514.3e-6, -64.0e-6, -64.6e-6]
-    _, differences = finish_three(tmp_path, monkeypatch, [1.8, 0, 0, 1.8], wire_a, wire_b)
+    _, differences = finish_three(tmp_path, monkeypatch, [1, 0, 0, 1], [1.8, 0, 0, 1.8], wire_a, wire_b)
     assert differences == pytest.approx([2.3e-6, -2.3e-6, 0.6e-6, -0.6e-6], rel=1e-6)
 
 
 def test_a_line_carrying_current_into_the_comparator_fails(tmp_path, monkeypatch):
     with pytest.raises(measure.MeasurementError):
-        finish_three(tmp_path, monkeypatch, [1.8, 0, 0, 1.8], [512e-6] * 4, [512e-6] * 4)
+        finish_three(tmp_path, monkeypatch, [1, 0, 0, 1], [1.8, 0, 0, 1.8], [512e-6] * 4, [512e-6] * 4)
 
 
-def test_a_pwl_warning_in_the_log_fails_the_pass(tmp_path, monkeypatch):
-    log = "Warning: non-increasing PWL time points for V_en3\n"
+@pytest.mark.parametrize("log", [
+    "Warning: non-increasing PWL time points for V_en3\n",
+    "Error: time reversal (1.5e-06->1.4e-06) in Icarus Shim VPI!\n",
+    "WARNING: output scheduled with impossible delay (-1e-12) at 1e-06/1e-06.\n",
+    "error: cal_sequencer_cosim finds no requests.txt\n",
+])
+def test_a_warning_in_the_log_fails_the_pass(tmp_path, monkeypatch, log):
     with pytest.raises(function.BenchError):
-        finish_three(tmp_path, monkeypatch, [1.8, 0, 0, 1.8], [-512e-6] * 4, [-512e-6] * 4, log=log)
+        finish_three(tmp_path, monkeypatch, [1, 0, 0, 1], [1.8, 0, 0, 1.8], [-512e-6] * 4, [-512e-6] * 4, log=log)
 
 
 @pytest.mark.parametrize("line", [

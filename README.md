@@ -110,7 +110,7 @@ each unmet row and each part not yet built.
 | rtl/ | the calibration search and the code map in SystemVerilog |
 | model/ | the Python reference of the search and the transfer curve |
 | benches/ | ngspice decks and the scripts that run or read them |
-| tb/ | the Icarus benches of the logic |
+| tb/ | the Icarus benches of the logic, and the wrapper that runs the sequencer in pass 3 of the function bench |
 | tests/ | pytest tests of the measurement code, the function bench and the model, with their inputs in tests/cases and the planted faults in tests/faults |
 | doc/ | datasheet, design review and design notes |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
