@@ -508,9 +508,9 @@ def sequencer_requests(pairs):
 def compile_sequencer(folder):
     if shutil.which("iverilog") is None:
         raise BenchError("iverilog is missing")
-    compiled = subprocess.run(["iverilog", "-g2012", "-s", "cal_sequencer_cosim", "-o", "sequencer.vvp", str(ROOT / "rtl" / "cal_sequencer.sv"),
-                               str(ROOT / "rtl" / "code_map.sv"), str(ROOT / "tb" / "cal_sequencer_cosim.sv")],
-                              cwd=folder, capture_output=True, text=True)
+    sources = [ROOT / "rtl" / "cal_sequencer.sv", ROOT / "rtl" / "code_map.sv", ROOT / "tb" / "cal_sequencer_cosim.sv"]
+    compiled = subprocess.run(["iverilog", "-g2012", "-s", "cal_sequencer_cosim", "-o", "sequencer.vvp"]
+                              + [str(source) for source in sources], cwd=folder, capture_output=True, text=True)
     if compiled.returncode != 0 or compiled.stderr.strip():
         raise BenchError(f"the sequencer wrapper does not compile cleanly:\n{compiled.stderr}")
 
@@ -526,7 +526,8 @@ def sequencer_logic(vdd):
         "Asequencer [s_q] [" + " ".join(f"s_{name}" for name in SEQUENCER_OUTPUTS) + "] sequencer_logic",
         "",
         "* comparator answer into the logic",
-        f".model answer_bridge adc_bridge(in_low={0.25 * vdd:g} in_high={0.75 * vdd:g} rise_delay=100p fall_delay=100p)",
+        f".model answer_bridge adc_bridge(in_low={0.25 * vdd:g} in_high={0.75 * vdd:g} "
+        "rise_delay=100p fall_delay=100p)",
         "Aanswer [q] [s_q] answer_bridge",
         "",
         "* pins high in reset, sent inverted",

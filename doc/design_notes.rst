@@ -262,7 +262,8 @@ comparator out of reset and powered with the clock gated. The wrapper sends CKEN
 inverted and d_inverter gates restore them, so the operating point is the reset state of the logic
 with every cell disabled. The sequencer enables all 36 cells at the first clock edge, which kicks VBN
 by 31 mV and VBC by 0.3 V. Both settle to the solver's scatter in about 1.5 us, while the sequencer
-rests 0.5 us before its first decision, so the first reading of a run sees VBN about 0.3 mV high.
+rests 0.5 us before its first decision, so the first reading of a run sees VBN a few tenths of a
+millivolt high.
 The bench raises the first request at once, as cal_search does, and so decides on the chip's timing.
 
 Each time ngspice rejects a step that d_cosim has already run Icarus to, the Icarus shim prints a
@@ -270,7 +271,13 @@ time reversal error and d_cosim reports that XSPICE time is behind. Both came on
 clock pulses at the start, by up to 1.9 ns, and the bench accepts them below 5 ns and fails on any
 other message.
 
-Any XSPICE device lowers trtol from 7 to 1, and set xtrtol=7 restores it. At reltol 1e-5 the two
-orders of a pair then read up to 24 nA further from their values at 3e-6 than the PWL pass did, in
-the same direction for both orders, so the pair's difference moved by 6 nA at most. At 3e-6 the old
-and new pass gave pair differences within 2.2 nA of each other.
+Any XSPICE device lowers trtol from 7 to 1, and set xtrtol=7 restores it. In sample 2 at tt each
+order then read up to 24 nA from its value at reltol 3e-6, against 11 nA for the PWL pass, in the
+same direction for both orders, so each pair's difference moved by 5.7 nA at most. At 3e-6 the two
+passes gave pair differences within 2.2 nA of each other.
+
+At tt the pass took 4220 and 4211 accepted points and 330 and 299 CPU-s for the two samples, against
+3734 and 3727 points and 259 and 266 CPU-s for the PWL pass. The extra points come from six driver
+clock pulses in place of one, the enable of every cell out of reset, and a rejected step at each
+output edge of d_cosim. Every pair was decided as before, with margins of 42.1 nA and 150.3 nA
+against 33.9 nA and 148.9 nA.

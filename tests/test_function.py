@@ -259,8 +259,8 @@ def wrapper_run(tmp_path_factory):
     sources = [function.ROOT / "rtl" / "cal_sequencer.sv", function.ROOT / "rtl" / "code_map.sv",
                function.ROOT / "tb" / "cal_sequencer_cosim.sv",
                function.ROOT / "tests" / "cases" / "cal_sequencer_cosim_top.sv"]
-    subprocess.run(["iverilog", "-g2012", "-s", "cal_sequencer_cosim_top", "-o", "top.vvp"] + [str(source) for source in sources],
-                   cwd=folder, check=True)
+    subprocess.run(["iverilog", "-g2012", "-s", "cal_sequencer_cosim_top", "-o", "top.vvp"]
+                   + [str(source) for source in sources], cwd=folder, check=True)
     run = subprocess.run(["vvp", "-n", "top.vvp"], cwd=folder, check=True, capture_output=True, text=True)
     pins = [line.split()[1:] for line in run.stdout.splitlines() if line.startswith("pins")]
     return folder, requests, pins
@@ -283,10 +283,9 @@ def test_wrapper_record_gives_the_sequencer_timing(wrapper_run):
 def test_wrapper_latches_the_ranking_state_before_the_clock_is_gated(wrapper_run):
     folder, requests, _ = wrapper_run
     lines = function.record_lines(folder / "sequencer.txt")
-    clock = [(moment, level) for kind, moment, (level,) in
-             ((kind, moment, values) for kind, moment, values in lines if kind == "clock")]
+    clock = [(moment, values[0]) for kind, moment, values in lines if kind == "clock"]
     first_select = next(moment for kind, moment, _ in lines if kind == "select")
-    assert len(clock) >= 4 and clock[-1][1] == 0
+    assert len(clock) == 12
     assert clock[-1][0] < first_select - function.LINE_SETTLE
     for (rise, high), (fall, low) in zip(clock[0::2], clock[1::2]):
         assert (high, low) == (1, 0)
@@ -459,9 +458,24 @@ def test_a_line_carrying_current_into_the_comparator_fails(tmp_path, monkeypatch
         finish_three(tmp_path, monkeypatch, [1, 0, 0, 1], [1.8, 0, 0, 1.8], [512e-6] * 4, [512e-6] * 4)
 
 
+REVERSALS = ("Error: time reversal (1e-08->8.708090211e-09) in Icarus Shim VPI!\n"
+             "Instance: asequencer   Message: XSPICE time is behind vtime:\n"
+             "XSPICE 8.708090211171096e-09\nCosim  1e-08\n")
+
+
+def test_short_time_reversals_of_the_logic_pass(tmp_path, monkeypatch):
+    answers, _ = finish_three(tmp_path, monkeypatch, [1, 0, 0, 1], [1.8, 0, 0, 1.8], [-512e-6] * 4, [-512e-6] * 4,
+                              log="Note: no compatibility mode selected\n" + REVERSALS * 3)
+    assert answers == [1, 0, 0, 1]
+
+
 @pytest.mark.parametrize("log", [
     "Warning: non-increasing PWL time points for V_en3\n",
     "Error: time reversal (1.5e-06->1.4e-06) in Icarus Shim VPI!\n",
+    "Error: time reversal (1e-08->8.7e-09) in Icarus Shim VPI! at a second place\n",
+    REVERSALS.replace("XSPICE 8.708090211171096e-09", "XSPICE 2e-09"),
+    REVERSALS.replace("XSPICE time is behind vtime", "XSPICE time is ahead of vtime"),
+    "Instance: aanswer   Message: input out of range\n",
     "WARNING: output scheduled with impossible delay (-1e-12) at 1e-06/1e-06.\n",
     "error: cal_sequencer_cosim finds no requests.txt\n",
 ])
