@@ -247,3 +247,37 @@ one vector register take 0.4 s for the same cycles.
 
 Icarus compared a string against the items of a case statement as vectors of the widest item and
 reported an operand width mismatch, so the bench chooses its scenario with if and else.
+
+Pass 3 on the sequencer
+-----------------------
+
+Pass 3 drove the comparator pins from PWL sources that the bench wrote on the sequencer's intended
+timing. It now runs rtl/cal_sequencer.sv and code_map in d_cosim through tb/cal_sequencer_cosim.sv,
+which asks for each firm pair in both orders as cal_search does and records every pin edge and each
+answer the sequencer read. The bench takes those answers, checks each against Q at the same moment,
+and reads each pair on the lines in the 100 ns before the release that the record gives.
+
+d_cosim holds every output at zero through the operating point, which would have started the
+comparator out of reset and powered with the clock gated. The wrapper sends CKEN, CMPRST and PD
+inverted and d_inverter gates restore them, so the operating point is the reset state of the logic
+with every cell disabled. The sequencer enables all 36 cells at the first clock edge, which kicks VBN
+by 31 mV and VBC by 0.3 V. Both settle to the solver's scatter in about 1.5 us, while the sequencer
+rests 0.5 us before its first decision, so the first reading of a run sees VBN a few tenths of a
+millivolt high.
+The bench raises the first request at once, as cal_search does, and so decides on the chip's timing.
+
+Each time ngspice rejects a step that d_cosim has already run Icarus to, the Icarus shim prints a
+time reversal error and d_cosim reports that XSPICE time is behind. Both came only during the six
+clock pulses at the start, by up to 1.9 ns, and the bench accepts them below 5 ns and fails on any
+other message.
+
+Any XSPICE device lowers trtol from 7 to 1, and set xtrtol=7 restores it. In sample 2 at tt each
+order then read up to 24 nA from its value at reltol 3e-6, against 11 nA for the PWL pass, in the
+same direction for both orders, so each pair's difference moved by 5.7 nA at most. At 3e-6 the two
+passes gave pair differences within 2.2 nA of each other.
+
+At tt the pass took 4220 and 4211 accepted points and 330 and 299 CPU-s for the two samples, against
+3734 and 3727 points and 259 and 266 CPU-s for the PWL pass. The extra points come from six driver
+clock pulses in place of one, the enable of every cell out of reset, and a rejected step at each
+output edge of d_cosim. Every pair was decided as before, with margins of 42.1 nA and 150.3 nA
+against 33.9 nA and 148.9 nA.
