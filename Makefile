@@ -5,7 +5,7 @@ BUILD := build
 RTL := rtl/cal_search.sv rtl/code_map.sv
 RUN_DIR := $(BUILD)/signoff/dac.sim.function/spec/function/tt_sample_1
 
-.PHONY: all build rtl synth run test pytest signoff logic-bench dead-cell clean
+.PHONY: all build rtl synth run test pytest signoff logic-bench dead-cell comparator-offset clean
 
 all: build
 
@@ -38,6 +38,10 @@ run: build
 # reset recovery after a dead cell, at every corner; not part of CI
 dead-cell:
 	for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim signoff/dac.toml dead_cell --corner $$corner; done
+
+# comparator offsets to 4 nA over ten samples at tt, two runs at a time; not part of CI
+comparator-offset:
+	$(SIGNOFF) sim signoff/dac.toml comparator_offset --corner tt --samples 10 -j 2
 
 # the MSB array's GDS, drawn by Magic in batch
 .PHONY: layout

@@ -207,3 +207,99 @@ comparison with its own index gave 3311 cells.
 In Icarus 13, $isunknown over a concatenation of known outputs returned 1, so the bench now tests
 each output on its own. $readmemh into a fixed array could not reject a garbled transcript line, so
 the bench reads the transcript line by line and the runner checks that every case ran.
+
+Error model bench
+-----------------
+
+The first comparator decks of the model bench kept ngspice's device bypass on, as the function
+bench's passes do. Decisions repeated at one fixed difference then scattered. The preamp output at
+the latch moved by up to 40 mV from one identical decision to the next at reltol 1e-3 and by 4 mV
+at 1e-4, about 100 nA and 10 nA at one unit, and decisions near the threshold flipped at random.
+With bypass off, eight repeated decisions at reltol 1e-3 gave the same preamp output to 10 uV, and
+a bisection at 1e-3 read every preamp output within 16 uV (0.05 nA) of the same bisection at 1e-5.
+The model bench's comparator and settle decks therefore run without bypass, the comparator at
+reltol 1e-3. The settle bench's glitch impulse carries the same scatter. With bypass the short
+settle deck gave 0.19 to 0.27 pV s as the step ceiling changed, and without it 0.235 pV s with or
+without a ceiling. The comparator bench and its offset deck run with ngspice's defaults, which
+leave bypass off.
+
+The ensemble decks move their injections between decisions by stopping the transient. ngspice
+sometimes passed a "stop when time = t" without stopping, and the control script, one stop
+behind, then read the lines in the middle of an integration. Each stop is now "stop when time >
+t", set one at a time and deleted once it has fired, and the readings that the figures use are
+taken afterwards from the record at their exact times.
+
+When a step of line current reached the lines, trapezoidal integration left a ringing of about
+150 nA on the difference of the two lines for more than a microsecond, which stopped at the next
+change of a source. The comparator decks set xmu to 0.45, which damps it.
+
+The first operating point of every comparator deck needs gmin stepping. ngspice keeps the error
+message of the failed first attempt and prints it when the transient is first stopped, so the
+bench accepts that one line after a completed stepping and fails on any other warning.
+
+Each kit transistor takes about 0.78 MB in ngspice, because every instance carries its own copy of
+the model bins for its mismatch, and setting up a netlist costs about 3 ms a transistor. Twenty
+copies of the drawn array with its bias and LSB array would take 11 GB. The LSB gain is therefore
+read from twenty LSB bias paths, each a dac_bias and a dac_lsb_array on its own dac_ground and fed
+with the replica current by an ideal source, so each reads its gain against its own replicas. The
+replicas' share, the mean of 16 cells against the mean of 36, comes from sigma_u. At tt the paths
+spread by 0.14% to 0.16% and the replicas add 0.16% to 0.18%, and the one drawn instance read an
+LSB gain inside that spread.
+
+Twenty comparators with 200 nodesets in one netlist made each Newton iteration of the operating
+point about 20 times slower under KLU, so the comparator decks set no nodeset and let gmin
+stepping find the operating point.
+
+The comparator noise deck first balanced the integrating node by Newton steps on the trim current,
+as the comparator noise bench does. With one comparator and only its own cells the node moved a
+volt for a nA, every step railed it and the trim diverged. A bisection of 24 steps now balances it
+to microvolts, and the estimates agree with the comparator noise bench's.
+
+The preamp output at the latch is a straight line in the difference of the lines, 0.37 mV/nA at one
+unit and 0.29 mV/nA at eight at tt, whose slope varies by 1% between comparators at one unit and by
+5% at eight. The latch trip point on that line spreads by 7 mV to 9 mV between comparators, about 20
+nA at one unit and 30 nA at eight, and sets as much of the offset as the preamp and the integration
+do. Bounding each offset within 5 nA by decisions therefore takes seven decisions at one unit and
+eight at eight, and the comparator decks take most of the bench's CPU time.
+
+Comparator offset to 4 nA
+-------------------------
+
+benches/comparator_offset.sp is the offset search of the comparator bench, four checks in both
+orders and then ten halvings of order-1 decisions at each size, which bound each offset within
+1 nA at one unit and 3.9 nA at eight. No row runs it. `make comparator-offset` runs it at tt over
+ten samples, two at a time, and took about 4 CPU minutes a sample. Each sample is one comparator
+with the drawn array, and the ten gave these offsets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Size
+     - Mean (nA)
+     - Sigma (nA)
+     - Range (nA)
+   * - one unit
+     - -0.5, 95% interval -28 to 27
+     - 38.6, 95% interval 27 to 71
+     - -64 to 62
+   * - eight units
+     - 32.4, 95% interval 5 to 60
+     - 38.4, 95% interval 26 to 70
+     - -45 to 96
+
+The model bench's twenty comparators at each size gave means and sigmas inside these intervals at
+both tt samples. They gave means of 1.1 nA and 10.9 nA with sigmas of 29.0 nA and 29.8 nA at one
+unit, and means of 30.6 nA and 54.8 nA with sigmas of 47.6 nA and 55.0 nA at eight, each offset
+bounded within 4.1 nA by its decisions.
+
+Cost of the model bench
+-----------------------
+
+One run of the model bench at tt took 545 to 562 CPU seconds, with two runs sharing a busy machine,
+against the 4 minutes aimed at. The comparator decks took 410 to 423 s of it (135 s at one unit,
+276 to 288 s at eight), the settle deck 84 s to 86 s, the static currents 28 s to 30 s, the noise
+deck 14 s to 15 s and the 1000 trials 7 s. A decision of twenty comparators costs about 16 s at one
+unit and 28 s at eight, nearly all of it at the edges of reset, CHOP and the latch clock, and the
+bound of 5 nA needs seven or eight decisions. Twenty comparators at each size within 5 nA therefore
+cannot fit in 4 minutes beside the settle deck. Ten at each size would still take about 340 s in
+all, and a bound of 10 nA would save about two decisions at each size.

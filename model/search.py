@@ -38,13 +38,22 @@ def interpolate(units, unit_value, octet_value):
     return unit_value * units ** slope
 
 
-def comparator(seed, offset_unit, offset_octet, noise_unit, noise_octet, offset_sigmas=None):
+# A signed figure, such as a mean offset, moves in a straight line over log2 of the group size.
+def interpolate_signed(units, unit_value, octet_value):
+    return unit_value + (octet_value - unit_value) * math.log(units) / math.log(8.0)
+
+
+# The offset is added to the difference CALA - CALB, so a comparator that flips at a measured
+# threshold t has the offset -t.
+def comparator(seed, offset_unit, offset_octet, noise_unit, noise_octet, offset_sigmas=None,
+               mean_unit=0.0, mean_octet=0.0):
     rng = np.random.default_rng(seed)
     drawn = rng.standard_normal()
     sigmas = drawn if offset_sigmas is None else offset_sigmas
 
     def decide(i_cala, i_calb, units):
-        offset = sigmas * interpolate(units, offset_unit, offset_octet)
+        offset = interpolate_signed(units, mean_unit, mean_octet) + sigmas * interpolate(units, offset_unit,
+                                                                                         offset_octet)
         noise = rng.standard_normal() * interpolate(units, noise_unit, noise_octet)
         return int(i_cala - i_calb + offset + noise > 0)
 

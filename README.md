@@ -47,7 +47,7 @@ from the Icarus bench of the same run.
 | agreement | at most 0.25 LSB | 0.036 to 0.080 LSB | three corners, 2 samples, extracted array against the model |
 | cmp_pairs | 0 errors | 0 in all 6 runs | three corners, 2 samples, extracted array |
 | logic_bench, logic_cases | 0 failures, at least 200 cases | 0 failures in 303 cases | RTL against the Python model |
-| inl, dnl, sfdr | 0.5 LSB, 0.5 LSB, 62 dBc | not built | the error model bench is pending |
+| inl, dnl, sfdr | 0.5 LSB, 0.5 LSB, 62 dBc | not in that run | the model bench came later, see doc/design_notes.rst |
 | reset, route, setup_slack, hold_slack | 0, 0, 0 ns, 0 ns | not built | the sequencer, top logic and flow are pending |
 
 Rows of the project's own hold the findings of the design review at the same corners.
@@ -72,7 +72,7 @@ writes the same plot.
 ![layout](doc/msb_array.png)
 
 The drawn MSB array, 157.2 um by 133.2 um, with its ring of dummy cells. Only this block is drawn.
-The error model that gives INL, DNL and SFDR is not built yet. The open rows and parts are listed
+The error model bench that gives INL, DNL and SFDR came after that run. The open rows and parts are listed
 in signoff/pending with their reasons.
 
 ## Use
@@ -108,7 +108,7 @@ each unmet row and each part not yet built.
 | spice/ | one SPICE subcircuit for each analog block, and dac_core, which joins them with the estimated wires and the ground network |
 | layout/ | the Magic script that draws the MSB array, and the plot of its layout |
 | rtl/ | the calibration search and the code map in SystemVerilog |
-| model/ | the Python reference of the search and the transfer curve |
+| model/ | the Python reference of the search and the transfer curve, and the error model's trials with their INL, DNL and SFDR |
 | benches/ | ngspice decks and the scripts that run or read them |
 | tb/ | the Icarus benches of the logic |
 | tests/ | pytest tests of the measurement code, the function bench and the model, with their inputs in tests/cases and the planted faults in tests/faults |
