@@ -295,11 +295,32 @@ bounded within 4.1 nA by its decisions.
 Cost of the model bench
 -----------------------
 
-One run of the model bench at tt took 545 to 562 CPU seconds, with two runs sharing a busy machine,
-against the 4 minutes aimed at. The comparator decks took 410 to 423 s of it (135 s at one unit,
-276 to 288 s at eight), the settle deck 84 s to 86 s, the static currents 28 s to 30 s, the noise
-deck 14 s to 15 s and the 1000 trials 7 s. A decision of twenty comparators costs about 16 s at one
-unit and 28 s at eight, nearly all of it at the edges of reset, CHOP and the latch clock, and the
-bound of 5 nA needs seven or eight decisions. Twenty comparators at each size within 5 nA therefore
-cannot fit in 4 minutes beside the settle deck. Ten at each size would still take about 340 s in
-all, and a bound of 10 nA would save about two decisions at each size.
+One run of the model bench took 545 s to 562 s of CPU at tt, 611 s to 644 s at ss_cold and 659 s to
+669 s at ff_hot, with two runs sharing a busy machine, against the 4 minutes aimed at. At tt the
+comparator decks took 410 s to 423 s of it (135 s at one unit, 276 s to 288 s at eight), the settle
+deck 84 s to 86 s, the static currents 28 s to 30 s, the noise deck 14 s to 15 s and the 1000 trials
+7 s. A decision of twenty comparators costs about 16 s at one unit and 28 s at eight, nearly all of
+it at the edges of reset, CHOP and the latch clock, and the bound of 5 nA needs seven or eight
+decisions. Twenty comparators at each size within 5 nA therefore cannot fit in 4 minutes beside the
+settle deck. Ten at each size would still take about 340 s in all, and a bound of 10 nA would save
+about two decisions at each size.
+
+Planted comparator fault
+------------------------
+
+tests/faults/comparator_chop.patch ties the CHOP input of the chopper's buffer and phase gates to
+AVSS inside dac_comparator, so the mirror devices keep their roles through the integration. In both
+tt samples of the model bench with the patch, the offsets of the twenty comparators spread by 174 nA
+to 183 nA at one unit and 557 nA to 757 nA at eight, against 29 nA to 30 nA and 48 nA to 55 nA with
+chopping, and the error model gave INL of 0.63 LSB and 0.73 LSB and DNL of 0.94 LSB and 1.13 LSB,
+so the inl row fails.
+
+Mid-scale glitch with mismatch
+------------------------------
+
+The model bench's settle deck runs in each sample's mismatch, where the settle bench runs without
+it. At ss_cold the 511 to 512 step glitched by -1.08 pV s and -0.55 pV s in the two samples, and the
+step back by -0.33 pV s and -0.22 pV s, against 0.34 pV s from the settle bench at -40 C. A first
+step 40 ns later, well clear of the first latched code, gave the same -1.07 pV s, so the glitch is
+the drivers' mismatch and not the start of the deck. The error model takes the skew of both steps,
+and the SFDR at ss_cold fell to 72.7 dBc and 78.0 dBc against 81.3 dBc and 81.6 dBc at tt.

@@ -150,6 +150,7 @@ def test_threshold_statistics_of_known_instances():
     assert mean == pytest.approx(10e-9)
     assert sigma == pytest.approx(20e-9)
     assert worst == pytest.approx(4e-9)
+    assert model_reads.threshold_statistics(items[::-1]) == pytest.approx((mean, sigma, worst))
     with pytest.raises(model_reads.ReadError):
         model_reads.threshold_statistics(items[:1])
 
