@@ -6,7 +6,7 @@ MODULES := cal_search code_map cal_sequencer dac_digital
 RTL := $(MODULES:%=rtl/%.sv)
 RUN_DIR := $(BUILD)/signoff/dac.sim.function/spec/function/tt_sample_1
 
-.PHONY: all build rtl synth run test pytest signoff logic-bench dead-cell clean
+.PHONY: all build rtl synth run test pytest signoff logic-bench dead-cell comparator-offset model-sweep clean
 
 all: build
 
@@ -43,6 +43,14 @@ run: build
 # reset recovery after a dead cell, at every corner; not part of CI
 dead-cell:
 	for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim signoff/dac.toml dead_cell --corner $$corner; done
+
+# comparator offsets to 4 nA over ten samples at tt, two runs at a time; not part of CI
+comparator-offset:
+	$(SIGNOFF) sim signoff/dac.toml comparator_offset --corner tt --samples 10 -j 2
+
+# the error model bench at every corner of its rows, two runs at a time; not part of CI
+model-sweep: build
+	for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim signoff/sweep/model.toml model --corner $$corner -j 2; done
 
 # the MSB array's GDS, drawn by Magic in batch
 .PHONY: layout

@@ -16,17 +16,24 @@ class RecordError(Exception):
     pass
 
 
-def read_decisions(path):
+# A record of the offset search starts each line with its kind, check or search.
+def read_decisions(path, kinds=None):
+    columns = DECISION_COLUMNS if kinds is None else ["kind"] + DECISION_COLUMNS
     if not os.path.isfile(path):
         raise RecordError(f"missing record file {path}")
     with open(path) as handle:
         lines = [line.split() for line in handle if line.strip()]
-    if not lines or lines[0] != DECISION_COLUMNS:
-        raise RecordError(f"{path}: header is not '{' '.join(DECISION_COLUMNS)}'")
+    if not lines or lines[0] != columns:
+        raise RecordError(f"{path}: header is not '{' '.join(columns)}'")
     rows = []
     for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(DECISION_COLUMNS):
-            raise RecordError(f"{path}:{number}: expected {len(DECISION_COLUMNS)} fields, found {len(fields)}")
+        if len(fields) != len(columns):
+            raise RecordError(f"{path}:{number}: expected {len(columns)} fields, found {len(fields)}")
+        kind = None
+        if kinds is not None:
+            kind = fields.pop(0)
+            if kind not in kinds:
+                raise RecordError(f"{path}:{number}: unknown kind '{kind}'")
         try:
             values = [float(field) for field in fields]
         except ValueError:
@@ -38,6 +45,8 @@ def read_decisions(path):
             raise RecordError(f"{path}:{number}: size, order or decision out of range")
         for name in ("size", "order", "d"):
             row[name] = int(row[name])
+        if kind is not None:
+            row["kind"] = kind
         rows.append(row)
     return rows
 
@@ -102,15 +111,16 @@ def figures(folder):
     return result
 
 
-def main(argv):
+# print the figures of a run folder, or fail with the record's fault
+def report(argv, program, figures_of):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
     if not folder:
-        print("comparator_post: SIGNOFF_DIR is not set", file=sys.stderr)
+        print(f"{program}: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        result = figures(folder)
+        result = figures_of(folder)
     except RecordError as error:
-        print(f"comparator_post: {error}", file=sys.stderr)
+        print(f"{program}: {error}", file=sys.stderr)
         return 2
     for name, value in result:
         if isinstance(value, int):
@@ -118,6 +128,10 @@ def main(argv):
         else:
             print(f"{name} = {value:.4g}")
     return 0
+
+
+def main(argv):
+    return report(argv, "comparator_post", figures)
 
 
 if __name__ == "__main__":
