@@ -56,17 +56,22 @@ def switched_current(codes, weights):
 # The converter holds each sample for a clock period, which weights the sampled spectrum by
 # sinc(f/fclk), and every switched element adds its glitch as an impulse at the sample edge.
 # The glitch impulses are given in the unit of the samples times one clock period.
-def sfdr_dbc(samples, impulses, cycles=TONE_CYCLES):
+def spectrum(samples, impulses):
     samples = np.asarray(samples, dtype=float)
     impulses = np.broadcast_to(np.asarray(impulses, dtype=float), samples.shape)
     count = samples.shape[-1]
-    if not 0 < cycles < count // 2:
-        raise LinearityError(f"a tone of {cycles} cycles does not fit below half of {count} samples")
     bins = np.arange(count // 2 + 1)
     hold = np.sinc(bins / count) * np.exp(-1j * np.pi * bins / count)
-    spectrum = np.abs(np.fft.rfft(samples, axis=-1) * hold + np.fft.rfft(impulses, axis=-1))
-    tone = spectrum[..., cycles]
-    spurs = np.delete(spectrum[..., 1:], cycles - 1, axis=-1)
+    return np.abs(np.fft.rfft(samples, axis=-1) * hold + np.fft.rfft(impulses, axis=-1))
+
+
+def sfdr_dbc(samples, impulses, cycles=TONE_CYCLES):
+    count = np.shape(samples)[-1]
+    if not 0 < cycles < count // 2:
+        raise LinearityError(f"a tone of {cycles} cycles does not fit below half of {count} samples")
+    spectrum_of_tone = spectrum(samples, impulses)
+    tone = spectrum_of_tone[..., cycles]
+    spurs = np.delete(spectrum_of_tone[..., 1:], cycles - 1, axis=-1)
     return 20 * np.log10(tone / np.max(spurs, axis=-1))
 
 
