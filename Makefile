@@ -5,7 +5,7 @@ BUILD := build
 RTL := rtl/cal_search.sv rtl/code_map.sv
 RUN_DIR := $(BUILD)/signoff/dac.sim.function/spec/function/tt_sample_1
 
-.PHONY: all build rtl synth run test pytest signoff logic-bench dead-cell clean
+.PHONY: all build rtl synth run test pytest signoff logic-bench dead-cell flow flow-image clean
 
 all: build
 
@@ -38,6 +38,20 @@ run: build
 # reset recovery after a dead cell, at every corner; not part of CI
 dead-cell:
 	for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim signoff/dac.toml dead_cell --corner $$corner; done
+
+# the stock OpenROAD flow of the logic
+# The top and its files are set here alone. The bench passes a run folder of its own.
+FLOW_TOP ?= cal_search
+FLOW_RTL ?= rtl/cal_search.sv
+FLOW_RUN ?= $(BUILD)/flow/$(FLOW_TOP)
+
+flow:
+	flow/run.sh $(FLOW_TOP) $(FLOW_RUN) $(FLOW_RTL)
+	@$(PYTHON) flow/figures.py $(FLOW_RUN) $(FLOW_TOP)
+
+# the committed picture of the routed block
+flow-image:
+	$(PYTHON_EXE) flow/image.py $(FLOW_RUN) $(FLOW_TOP) doc/flow.png
 
 # the MSB array's GDS, drawn by Magic in batch
 .PHONY: layout

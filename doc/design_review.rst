@@ -94,8 +94,10 @@ that test where the part is not built yet.
      - blocks function at speed
      - code_map launches on the rising edge of CLK and every dac_driver captures on the falling edge
        of the buffered clock, which leaves half a period of setup and hold.
-     - The settle and power decks clock the drivers at 100 MHz. The OpenROAD flow, not built yet,
-       must constrain the outputs with the dac_clock delay and the driver window.
+     - The settle and power decks clock the drivers at 100 MHz. The driver_timing bench measures
+       the dac_clock delay and the driver window at each corner at -40 C and 85 C, and its rows
+       driver_clock_delay, driver_setup and driver_hold hold them inside the values from which
+       flow/common.sdc constrains D, EN and L on the falling edge of CLK in the OpenROAD flow.
    * - R12
      - The user cannot tell when calibration ends and cannot select the fixed map.
      - interface
