@@ -5,7 +5,8 @@ export VERILOG_FILES = $(FLOW_RTL)
 export SDC_FILE = $(FLOW_SDC)
 export SYNTH_HDL_FRONTEND = slang
 
-# The SDC sets its clock through a variable file, so the period for ABC is given here.
+# The clock is made in flow/common.sdc, where the stock flow does not look for the period, so the
+# period for ABC is given here.
 export ABC_CLOCK_PERIOD_IN_PS = 10000
 
 # timing corners of the kit's Liberty
@@ -16,9 +17,10 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# floorplan and placement
-export CORE_UTILIZATION = 40
+# floorplan, placement and routing
+export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.60
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
 # timing repair
 # The port budgets count from the built tree, so the SDC is read again after clock tree synthesis
@@ -30,7 +32,8 @@ export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 
 # The rows judge the worst slack alone, so repair stops after the worst 5% of failing endpoints
-# and skips the last gasp, and a block that misses timing still finishes in minutes.
+# and skips the last gasp. A block that misses timing by a nanosecond then takes half an hour and
+# not more than an hour.
 export TNS_END_PERCENT = 5
 export SKIP_LAST_GASP = 1
 

@@ -22,6 +22,8 @@ export FLOW_SDC="$root/flow/$top.sdc"
 test -f "$FLOW_SDC"
 
 # the stock flow to the final report
+# The variables of a calling make would reach the stock flow's make and override these.
+unset MAKEFLAGS MFLAGS MAKELEVEL
 rm -rf "$run"
 mkdir -p "$run"
 cd "$run"

@@ -48,7 +48,7 @@ from the Icarus bench of the same run.
 | cmp_pairs | 0 errors | 0 in all 6 runs | three corners, 2 samples, extracted array |
 | logic_bench, logic_cases | 0 failures, at least 200 cases | 0 failures in 303 cases | RTL against the Python model |
 | inl, dnl, sfdr | 0.5 LSB, 0.5 LSB, 62 dBc | not built | the error model bench is pending |
-| reset, route, setup_slack, hold_slack | 0, 0, 0 ns, 0 ns | not built | the sequencer, top logic and flow are pending |
+| reset, route, setup_slack, hold_slack | 0, 0, 0 ns, 0 ns | not built | the sequencer and top logic are pending, and the flow runs on a trial top |
 
 Rows of the project's own hold the findings of the design review at the same corners.
 
@@ -90,8 +90,8 @@ Build everything from source and run the tests and the sign-off, as CI does:
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine, together with ngspice,
-Icarus Verilog 13, Yosys with read_slang, Magic, Netgen, GNU make and Python 3 with numpy, pytest
-and matplotlib. Each configuration in signoff/ gets one `signoff run` and one verdict. Only SIGNOFF
+Icarus Verilog 13, Yosys with read_slang, Magic, Netgen, OpenROAD-flow-scripts at $FLOW_HOME, GNU
+make and Python 3 with numpy, pytest and matplotlib. Each configuration in signoff/ gets one `signoff run` and one verdict. Only SIGNOFF
 PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending, which lists
 each unmet row and each part not yet built.
 
@@ -101,6 +101,52 @@ each unmet row and each part not yet built.
 | signoff/dac_msb_array.toml | analog | DRC, LVS and extraction of the drawn MSB array, and its full-scale current alone |
 | signoff/crossings.toml | models | the short benches at six crossed corners of process, supply, temperature and passives |
 
+## Logic flow
+
+`make flow` runs the stock OpenROAD-flow-scripts flow of $FLOW_HOME on platform sky130hd at 100 MHz
+in build/flow/TOP, through flow/run.sh and flow/config.mk. FLOW_TOP and FLOW_RTL in the Makefile
+name the top and its files, and flow/TOP.sdc is its SDC. Every SDC sources flow/common.sdc, which
+holds the clock, the 5% derates, the driver window and the port budgets. The flow times the kit's
+ss_100C_1v60 and ff_n40C_1v95 Liberty as its slow and fast corners, reads the SDC again after clock
+tree synthesis so that the port budgets count from the built tree, and repairs timing there. After
+extraction it writes the worst setup and hold slack of each corner to 6_corners.rpt, and
+flow/figures.py prints the worst of the two corners and the violations left by the detailed router.
+`make flow-image` draws doc/flow.png from the routed GDS. The bench flow in signoff/dac.toml runs
+the same target in its own run folder. Until rtl/dac_digital.sv is built the flow runs on
+cal_search as a trial, and prints its figures as trial_route_violations, trial_setup_slack_ns and
+trial_hold_slack_ns, so the rows route, setup_slack and hold_slack are not judged on a part of the
+logic.
+
+| Top | Die | Route violations | Setup slack | Hold slack | Run time on 2 threads |
+|---|---|---|---|---|---|
+| cal_search | 360 um by 360 um, 49,300 um2 of cells | 0 | -1.157 ns, slow corner | 0.144 ns, slow corner | 33 min, 57 CPU min |
+| code_map | 6,100 um2 of cells | 0 | 2.797 ns, slow corner | 0.549 ns, fast corner | 3.7 min, 4.5 CPU min |
+
+The setup miss of cal_search is the read of the order array by a computed index into the tag
+comparators, which R24 of the design review asks to register. Routing takes most of the run time.
+The router finds its pin access three times, for the global route, the detailed route and the
+second detailed route after antenna repair, at about 4 minutes each, and its passes over the 630
+registers and 3,700 other cells take 10 minutes more. Timing repair of the failing paths takes
+another 6 minutes.
+
+D, EN and L are timed against the falling edge of CLK, which dac_clock carries to the drivers'
+latches. Their output delay is the setup minus the shortest clock delay at most (0.05 ns), and at
+least minus the longest clock delay and the hold (-0.50 ns). The bench driver_timing measures the
+clock delay from the CLK pin with the clock load of 41 drivers, and the setup and hold at which a
+driver's switches still move within 10% of their delay, at every corner at -40 C and 85 C. Its rows
+hold the measured values inside those that flow/common.sdc assumes:
+
+| Row | Limit | Result |
+|---|---|---|
+| driver_clock_delay | 0.15 to 0.40 ns | 0.189 to 0.297 ns |
+| driver_setup | at most 0.20 ns | 0.074 to 0.133 ns |
+| driver_hold | at most 0.10 ns | 0.012 to 0.047 ns |
+
+The other ports count from the mean clock arrival of the block's registers. CODE, BYPASS and RST_N
+arrive between 0.5 ns and 4 ns after it, Q between 0.5 ns and 5 ns, and the comparator lines (CA,
+CB, CKEN, CMPCLK, CMPRST, CHOP, PD) and READY are due within 5 ns. The driver lines carry 30 fF and
+the other outputs 50 fF.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -108,6 +154,7 @@ each unmet row and each part not yet built.
 | spice/ | one SPICE subcircuit for each analog block, and dac_core, which joins them with the estimated wires and the ground network |
 | layout/ | the Magic script that draws the MSB array, and the plot of its layout |
 | rtl/ | the calibration search and the code map in SystemVerilog |
+| flow/ | the OpenROAD flow script, its configuration, the SDC of each top and the reader of its reports |
 | model/ | the Python reference of the search and the transfer curve |
 | benches/ | ngspice decks and the scripts that run or read them |
 | tb/ | the Icarus benches of the logic |
