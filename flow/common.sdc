@@ -39,7 +39,7 @@ set control_output_max 5.0
 set control_output_min 0.0
 
 # loads
-# A driver's D and EN pins see a few um2 of diffusion and up to 200 um of wire. The CA and CB
+# A driver's D and EN pins see little more than up to 200 um of wire. The CA and CB
 # lines each drive the 3 um2 gate of a routing switch and cross the array.
 set driver_load 0.03
 set control_load 0.05
