@@ -6,7 +6,7 @@ MODULES := cal_search code_map cal_sequencer dac_digital
 RTL := $(MODULES:%=rtl/%.sv)
 RUN_DIR := $(BUILD)/signoff/dac.sim.function/spec/function/tt_sample_1
 
-.PHONY: all build rtl synth run test pytest signoff logic-bench dead-cell comparator-offset model-sweep clean
+.PHONY: all build rtl synth run test pytest signoff logic-bench dead-cell comparator-offset model-sweep flow flow-image flow-sweep clean
 
 all: build
 
@@ -51,6 +51,24 @@ comparator-offset:
 # the error model bench at every corner of its rows, two runs at a time; not part of CI
 model-sweep: build
 	for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim signoff/sweep/model.toml model --corner $$corner -j 2; done
+
+# the stock OpenROAD flow of the logic
+# The top and its files are set here alone. The bench passes a run folder of its own.
+FLOW_TOP ?= dac_digital
+FLOW_RTL ?= rtl/cal_search.sv rtl/cal_sequencer.sv rtl/code_map.sv rtl/dac_digital.sv
+FLOW_RUN ?= $(BUILD)/flow/$(FLOW_TOP)
+
+flow:
+	flow/run.sh $(FLOW_TOP) $(FLOW_RUN) $(FLOW_RTL)
+	@$(PYTHON) flow/figures.py $(FLOW_RUN) $(FLOW_TOP)
+
+# the committed picture of the routed block
+flow-image:
+	$(PYTHON_EXE) flow/image.py $(FLOW_RUN) $(FLOW_TOP) doc/flow.png
+
+# the flow bench through signoff, about 35 minutes; not part of CI
+flow-sweep: build
+	$(SIGNOFF) sim signoff/sweep/flow.toml flow --corner tt
 
 # the MSB array's GDS, drawn by Magic in batch
 .PHONY: layout

@@ -18,22 +18,26 @@ LAYERS = [
 ]
 
 
-def plot(gds, png, width=900, height=780):
+# Layers listed in hatched are drawn with a dither pattern, so the layers below stay visible.
+def plot(gds, png, layers=LAYERS, width=900, height=780, hatched=(71,), plain=False):
     view = lay.LayoutView()
-    view.load_layout(gds, True)
+    view.load_layout(str(gds), True)
     view.clear_layers()
-    for layer, datatype, colour in LAYERS:
+    for layer, datatype, colour in layers:
         properties = lay.LayerPropertiesNode()
         properties.source = f"{layer}/{datatype}@1"
         properties.fill_color = colour
         properties.frame_color = colour
-        properties.dither_pattern = 5 if layer == 71 else 0
+        properties.dither_pattern = 5 if layer in hatched else (1 if plain else 0)
         properties.transparent = True
         view.insert_layer(view.end_layers(), properties)
     view.set_config("background-color", "#ffffff")
+    if plain:
+        view.set_config("grid-visible", "false")
+        view.set_config("text-visible", "false")
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, width, height)
+    view.save_image(str(png), width, height)
 
 
 if __name__ == "__main__":
