@@ -6,7 +6,7 @@ MODULES := cal_search code_map cal_sequencer dac_digital
 RTL := $(MODULES:%=rtl/%.sv)
 RUN_DIR := $(BUILD)/signoff/dac.sim.function/spec/function/tt_sample_1
 
-.PHONY: all build rtl synth run test pytest signoff logic-bench dead-cell comparator-offset model-sweep flow flow-image flow-sweep clean
+.PHONY: all build rtl synth run test pytest signoff logic-bench dead-cell comparator-offset model-sweep model-plots flow flow-image flow-sweep clean
 
 all: build
 
@@ -49,8 +49,22 @@ comparator-offset:
 	$(SIGNOFF) sim signoff/dac.toml comparator_offset --corner tt --samples 10 -j 2
 
 # the error model bench at every corner of its rows, two runs at a time; not part of CI
+# Each signoff sim empties the run folders of the one before, so the first sample's log of each
+# corner is kept for the plots.
+MODEL_RUNS := $(BUILD)/signoff/model.sim.model/spec/model
+MODEL_LOGS := $(BUILD)/model_sweep
+
 model-sweep: build
-	for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim signoff/sweep/model.toml model --corner $$corner -j 2; done
+	mkdir -p $(MODEL_LOGS)
+	for corner in tt ss_cold ff_hot; do \
+	  $(SIGNOFF) sim signoff/sweep/model.toml model --corner $$corner -j 2 || exit 1; \
+	  mkdir -p $(MODEL_LOGS)/$$corner; \
+	  cp $(MODEL_RUNS)/$${corner}_sample_1/command.log $(MODEL_LOGS)/$$corner/; \
+	done
+
+# the model plots of the datasheet, from the kept logs of model-sweep
+model-plots:
+	$(PYTHON) benches/plot_model.py doc tt $(MODEL_LOGS)/tt ss_cold $(MODEL_LOGS)/ss_cold ff_hot $(MODEL_LOGS)/ff_hot
 
 # the stock OpenROAD flow of the logic
 # The top and its files are set here alone. The bench passes a run folder of its own.

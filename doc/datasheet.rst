@@ -193,8 +193,8 @@ The plot is drawn by layout/plot_layout.py from the GDS.
 Results
 -------
 
-The figures below come from one clean-clone CI run, `signoff run` on each configuration in
-signoff/, of the circuits, benches and configurations in this revision. In the converter benches the MSB array is the netlist extracted from its
+The figures below come from one clean-clone CI run of commit b6470cc, `signoff run` on each
+configuration in signoff/. In the converter benches the MSB array is the netlist extracted from its
 layout, with wiring capacitance, and every other block is its transistor schematic with junction
 areas and the estimated wires and ground network of dac_core. The bias bench alone uses the array's
 schematic.
@@ -231,12 +231,12 @@ schematic.
      - 8
      - 1.09
      - 1.43
-     - 0.93
+     - 0.92
    * - glitch (pV s), worst of -40 C and 85 C
      - 1.5
-     - 0.24
-     - 0.34
-     - 0.17
+     - 0.25
+     - 0.36
+     - 0.19
    * - power (mW)
      - 10
      - 6.57
@@ -244,9 +244,9 @@ schematic.
      - not run
    * - agreement (LSB), 2 samples
      - 0.25
-     - 0.036 and 0.071
-     - 0.074 and 0.080
-     - 0.078 and 0.060
+     - 0.072 and 0.096
+     - 0.049 and 0.055
+     - 0.037 and 0.048
    * - cmp_pairs, 2 samples
      - 0
      - 0 and 0
@@ -273,23 +273,208 @@ schematic.
      - 0
      - 0
 
-The comparator bench of the same run measured input offsets from -74 nA to 74 nA at one unit (36 nA
-to 39 nA rms at each corner) and from -109 nA to 141 nA at eight units (38 nA to 60 nA rms), against
-design targets of 50 nA and 200 nA sigma. Its offset search moves in steps of 7.8 nA at one unit and
-31 nA at eight. In pass 3 of the function bench the four firm pairs of each run were single units
-measured 494 nA to 665 nA apart on the calibration lines, and every one was decided correctly. The
-logic bench ran 303 cases, 243 searches and 60 code maps of 64 codes, with no failure.
+The comparator bench no longer searches for the offset. The model bench measures it over twenty
+comparators at each size (see Error model), and benches/comparator_offset.sp, run by `make
+comparator-offset` at tt over ten samples, found sigmas of 38.6 nA at one unit and 38.4 nA at eight,
+against design targets of 50 nA and 200 nA. In pass 3 of the function bench, which cal_sequencer
+drives through d_cosim, every firm pair of the six runs was decided correctly, 8.8 nA to 150.3 nA clear of the sign of
+its measured difference. The logic bench ran 344
+cases, 263 searches, 61 code maps and 20 runs of dac_digital, with no failure, and the reset test
+found no unknown output.
 
 signoff/dac_msb_array.toml found no DRC error in the kit's KLayout deck or in Magic's full rules, an
 LVS match of 312 devices, and a full-scale current of 2.048 mA to 2.051 mA from 32 extracted cells
 alone at the three corners. The planted faults were each caught: the crossed calibration routing by
 LVS, the cascode gates on VBN by full_scale and the fold pairing by the logic bench.
 
+Area and power
+--------------
+
+The gate area of each block is the sum of W times L over its schematic's transistors, with the
+MIM capacitor and poly resistor areas beside it, printed by `python3 layout/block_area.py`. Only
+dac_msb_array is drawn, 157.2 um by 133.2 um (20,939 um2) with its dummies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Devices
+     - Gate area (um2)
+     - MIM (um2)
+     - Poly resistor (um2)
+   * - dac_msb_array, 36 cells and 16 replicas
+     - 312
+     - 1,214
+     - 0
+     - 0
+   * - dac_lsb_array
+     - 72
+     - 637
+     - 0
+     - 0
+   * - dac_driver, each of 41
+     - 36
+     - 4.5
+     - 0
+     - 0
+   * - dac_clock
+     - 10
+     - 6.0
+     - 0
+     - 0
+   * - dac_bias, with the replica mirror of about 29,900 um2
+     - 113
+     - 34,070
+     - 0
+     - 14
+   * - dac_comparator, with its mirror of 8,000 um2
+     - 95
+     - 10,649
+     - 2,700
+     - 338
+
+The power bench of the same CI run splits the 6.57 mW at tt, with codes alternating between 0 and
+1023 at 100 MS/s, as below. The replica cells and their mirror cost 28% of the power to make the
+LSB gain follow the MSB unit (R25).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share
+     - Power at tt (mW)
+   * - output current into the loads
+     - 3.73
+   * - replica cells on IREP
+     - 1.84
+   * - drivers, clock tree and logic inputs on DVDD
+     - 0.59
+   * - bias, LSB diode and the comparator powered down
+     - 0.40
+   * - total
+     - 6.57
+
+Error model
+-----------
+
+The model bench measures the parameters of the error model on transistors at each corner and
+mismatch sample, with the MSB array extracted, and then runs 1000 trials of the search with a fixed
+seed. Each trial draws new unit currents, a new LSB gain error and a new comparator offset from the
+measured spread. It runs outside CI, in signoff/sweep/model.toml, because one run takes about ten
+CPU minutes. The figures below come from its runs at the three corners with two samples each, made
+with `signoff sim` of the model bench as committed here (before its move into signoff/sweep). Rows
+inl and dnl are met at every corner, and so are the stretch rows inl_stretch and sfdr.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - inl_lsb, 99th percentile
+     - 0.5 (stretch 0.3)
+     - 0.203, 0.207
+     - 0.23 to 0.25
+     - 0.18 to 0.20
+   * - dnl_lsb, 99th percentile
+     - 0.5
+     - 0.259, 0.260
+     - 0.27 to 0.31
+     - 0.24 to 0.29
+   * - inl_uncal_lsb, fixed map
+     - printed
+     - 1.41, 1.62
+     - 1.67 to 1.91
+     - 1.26 to 1.46
+   * - sfdr_dbc, 1st percentile
+     - 62 (stretch)
+     - 81.3, 81.6
+     - 72.7 to 78.0
+     - 79.4 to 81.6
+   * - sigma_u (%)
+     - model input
+     - 0.53, 0.61
+     - 0.62 to 0.72
+     - 0.47 to 0.55
+   * - LSB gain error, mean and sigma (%)
+     - model input
+     - -0.03 to 0.05, 0.23
+     - -0.09 to 0.00, 0.27 to 0.28
+     - 0.07 to 0.13, 0.20 to 0.21
+   * - comparator offset at one unit, mean and sigma (nA), 20 comparators
+     - model input
+     - 1.1 to 10.9, 29.0 to 29.8
+     - 1.6 to 8.5, 25.6 to 27.9
+     - 9.4 to 19.3, 28.7 to 29.1
+   * - comparator offset at eight units, mean and sigma (nA), 20 comparators
+     - model input
+     - 30.6 to 54.8, 47.6 to 55.0
+     - -28 to -16, 28 to 32
+     - 31 to 80, 82 to 108
+   * - input noise at one and eight units (nA), estimate from .noise
+     - model input
+     - 20.7, 57.5
+     - 22.2, 62
+     - 19.5, 53.8
+   * - settling (ns) and glitch (pV s) at the corner's temperature, with mismatch
+     - model input
+     - 1.01 to 1.02, 0.19 to 0.23
+     - 1.27 to 1.40, 0.55 to 1.08
+     - 0.87 to 0.90, 0.06 to 0.11
+
+The plots below are regenerated by benches/plot_model.py from the figures that the model bench
+printed for sample 1 at tt (commit b6470cc) and at ss_cold (the run before the move into
+signoff/sweep), rerunning the same 1000 trials. The ff_hot run of the plots was stopped to leave
+the machine to CI, so ff_hot is not plotted. `make model-plots` draws all three corners after `make
+model-sweep`. The typical trial is the one with the median INL after calibration at tt, shown with
+the fixed map and calibrated, and its spectrum is that of the full-scale tone at 0.1002 of the
+clock with each element's glitch.
+
+.. image:: model_linearity.png
+
+.. image:: model_histogram.png
+
+.. image:: model_spectrum.png
+
+With the planted fault that holds CHOP inactive, the same bench at tt found offset sigmas of 174 nA
+to 183 nA at one unit and 557 nA to 757 nA at eight, and inl of 0.63 and 0.73 LSB, so the inl row
+catches it. The fault was not run at ss_cold or ff_hot.
+
+Logic flow
+----------
+
+`make flow` runs the kit's stock OpenROAD flow on dac_digital at 100 MHz, platform sky130hd, with
+the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty of sky130_fd_sc_hd and a 5%
+derate. The driver lines are constrained against the falling edge of CLK with the dac_clock delay
+and the driver window that the driver_timing rows hold. Its run at commit 5bb87ff, outside CI on a
+busy machine, took 50 minutes and 56 CPU minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Result
+   * - route (violations)
+     - 0
+     - 0
+   * - setup_slack (ns), worst of slow and fast
+     - at least 0
+     - -1.53, missed at the slow corner
+   * - hold_slack (ns), worst of slow and fast
+     - at least 0
+     - +0.074
+
+.. image:: flow.png
+
+The plot of the routed block is drawn by flow/image.py (`make flow-image`).
+
 Crossed corners
 ---------------
 
-signoff/crossings.toml runs the short benches at six corners that cross process, supply,
-temperature and passives. Every row was met in the same CI run, with the worst figures below.
+signoff/crossings.toml runs the short benches at six corners that cross process, supply, temperature
+and passives. Every row was met in the CI run of commit b6470cc, with the worst figures below.
 
 .. list-table::
    :header-rows: 1
@@ -317,7 +502,7 @@ temperature and passives. Every row was met in the same CI run, with the worst f
      - Worst over the crossings
    * - full_scale (mA)
      - 1.8432 to 2.2528
-     - 2.045 (ss_cold_passive_low)
+     - 2.044 (ss_cold_passive_low)
    * - cmp_unit and cmp_group, 2 samples
      - 1
      - 1
@@ -329,7 +514,7 @@ temperature and passives. Every row was met in the same CI run, with the worst f
      - 1.08 (ss_cold_passive_low)
    * - glitch (pV s)
      - 1.5
-     - 0.42 (ss_hot_low)
+     - 0.40 (ss_hot_low)
    * - lsb_gain (%)
      - -0.1 to 0.1
      - -0.096 (ss_cold_passive_low)
@@ -347,10 +532,12 @@ other blocks met their rows at every crossing before and after.
 Simulation cost
 ---------------
 
-The time of each bench in that run is given below, summed over its runs from the moment each deck
-was written to the end of its last file, while up to eight runs shared eight cores. The function
-bench prints the CPU time of each pass, 2.0 min to 2.5 min for pass 1, 7.7 min to 8.4 min for pass
-1b, 6.2 min to 6.8 min for pass 2 and 3.6 min to 4.2 min for pass 3 in that run.
+The time of each bench in the CI run of commit b6470cc is given below, summed over its runs from
+the moment each deck was written to the end of its last file. Eight runs shared eight cores, and up
+to six more simulation and flow processes outside CI shared the machine for most of the run, so
+every figure here is inflated by that load. The function bench prints the CPU time of each pass,
+2.4 min to 2.7 min for pass 1, 8.2 min to 9.3 min for pass 1b, 7.4 min to 7.9 min for pass 2 and
+4.8 min to 5.2 min for pass 3 in that run.
 
 .. list-table::
    :header-rows: 1
@@ -360,87 +547,85 @@ bench prints the CPU time of each pass, 2.0 min to 2.5 min for pass 1, 7.7 min t
      - Runs
      - Summed time
      - Longest run
-   * - dac
-     - function
-     - 6
-     - 124.9 min
-     - 21.8 min
-   * - dac
-     - comparator
-     - 30
-     - 118.3 min
-     - 4.6 min
-   * - dac
-     - settle
-     - 6
-     - 22.1 min
-     - 3.9 min
-   * - dac
-     - dead_cell
-     - 3
-     - 6.8 min
-     - 2.4 min
-   * - dac
-     - power
-     - 1
-     - 4.8 min
-     - 4.8 min
-   * - dac
-     - full_scale
-     - 3
-     - 2.7 min
-     - 1.0 min
-   * - dac
+   * - crossings
      - bias
-     - 3
-     - 2.7 min
+     - 6
+     - 3.5 min
      - 0.9 min
-   * - dac
-     - comparator_noise
-     - 3
-     - 1.7 min
-     - 0.6 min
-   * - dac
-     - logic
-     - 1
-     - 0.6 min
-     - 0.6 min
    * - crossings
      - comparator
      - 12
-     - 29.6 min
-     - 4.5 min
-   * - crossings
-     - settle
-     - 6
-     - 18.5 min
-     - 3.3 min
-   * - crossings
-     - full_scale
-     - 6
-     - 5.3 min
-     - 1.0 min
+     - 24.8 min
+     - 4.0 min
    * - crossings
      - comparator_noise
      - 6
-     - 3.7 min
-     - 1.7 min
+     - 7.0 min
+     - 3.2 min
    * - crossings
-     - bias
+     - full_scale
      - 6
-     - 2.2 min
-     - 0.5 min
+     - 12.7 min
+     - 2.3 min
+   * - crossings
+     - settle
+     - 6
+     - 22.4 min
+     - 4.0 min
+   * - dac
+     - bias
+     - 3
+     - 7.5 min
+     - 2.8 min
+   * - dac
+     - comparator
+     - 30
+     - 97.2 min
+     - 4.0 min
+   * - dac
+     - comparator_noise
+     - 3
+     - 4.0 min
+     - 1.4 min
+   * - dac
+     - dead_cell
+     - 3
+     - 13.1 min
+     - 4.9 min
+   * - dac
+     - full_scale
+     - 3
+     - 3.8 min
+     - 1.3 min
+   * - dac
+     - function
+     - 6
+     - 206.7 min
+     - 35.8 min
+   * - dac
+     - logic
+     - 1
+     - 3.1 min
+     - 3.1 min
+   * - dac
+     - power
+     - 1
+     - 9.6 min
+     - 9.6 min
+   * - dac
+     - settle
+     - 6
+     - 29.6 min
+     - 5.2 min
    * - dac_msb_array
      - msb_array
      - 3
      - 0.1 min
      - 0.1 min
 
-The configurations took 8.1 min (crossings), 41 min (dac, with its two planted faults) and 1 min
-(dac_msb_array, with DRC, LVS, extraction and its fault), and the whole CI run 50.7 minutes on eight
-cores, over the 30 minutes aimed at. The summed time of all runs is about 345 min. A comparator run
-that took about 4 min with eight runs sharing the machine took 3.1 min of CPU with two runs on an
-idle machine, so the whole run needs about 270 CPU minutes, and on two cores it would take about
-135 minutes, over the 120 allowed. A run on two cores was not made. Fourteen of the 22 decisions of
-each comparator run belong to its offset search, which no row judges, and the settle runs of the
-crossings add about 15 CPU minutes, so those two are the first places to cut.
+The whole CI run took 64.7 minutes on eight cores and 287 CPU minutes, against the 30 minutes
+aimed at. At that CPU time two cores would take about 145 minutes, over the 120 allowed, but the
+same decks take less CPU without the load: a comparator run took 65 s on an idle machine against
+about 3.2 minutes here. No run on two cores or on an idle machine was made, so the time on two
+cores is not known. The model bench (about 10 CPU minutes a run, twelve runs with its fault) and the
+OpenROAD flow (about 56 CPU minutes) run outside CI.

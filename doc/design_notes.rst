@@ -134,6 +134,13 @@ judges, so the search left the comparator bench, which now decides the four chec
 reads the margins and the headroom. A run at tt took 65 s of CPU on an idle machine, of which 18 s
 is parsing the kit's models.
 
+With the offset search gone, the driver latches started at their first level and the settle deck
+shortened, the CI run of commit b6470cc still took 64.7 minutes on eight cores and 287 CPU minutes,
+but up to six simulation and flow processes outside CI shared the machine for most of it, and the
+comparator runs took about three times their CPU time on an idle machine. The function bench,
+about 21 to 25 CPU minutes a run under that load, is now the largest part, and its passes are held
+by reading accuracy at ss_cold rather than by idle rest. A run on two cores has not been made.
+
 Drawn MSB array
 ---------------
 
@@ -378,6 +385,11 @@ it at the edges of reset, CHOP and the latch clock, and the bound of 5 nA needs 
 decisions. Twenty comparators at each size within 5 nA therefore cannot fit in 4 minutes beside the
 settle deck. Ten at each size would still take about 340 s in all, and a bound of 10 nA would save
 about two decisions at each size.
+
+CI would run the bench twelve times, six for the rows and six for the comparator fault, which is
+about two CPU hours and would take CI past 120 minutes on two cores. The bench and its fault
+therefore live in signoff/sweep/model.toml, which `make model-sweep` runs and CI does not, and
+inl and dnl stay in signoff/pending until the offset method gets cheaper.
 
 Planted comparator fault
 ------------------------

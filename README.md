@@ -27,53 +27,61 @@ netlist, while the other blocks are still transistor schematics.
 
 ## Results
 
-Every figure below comes from one clean-clone CI run (`bash .ci/run`, which runs `signoff run` on
-each configuration in signoff/) of the circuits, benches and configurations in this revision. In the converter benches the MSB array is the
-netlist extracted from its layout by Magic, with wiring capacitance, and every other block is its
-transistor schematic with junction areas and the estimated wires and ground network of
+The transistor and logic figures below come from one clean-clone CI run (`bash .ci/run`, which runs
+`signoff run` on each configuration in signoff/) of commit b6470cc. In the converter benches the MSB
+array is the netlist extracted from its layout by Magic, with wiring capacitance, and every other
+block is its transistor schematic with junction areas and the estimated wires and ground network of
 spice/dac_core.spice. The locked corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C) and ff_hot
-(1.89 V, 85 C). Rows with samples use the mismatch models with fixed seeds. The logic figures come
-from the Icarus bench of the same run.
+(1.89 V, 85 C). Rows with samples use the mismatch models with fixed seeds. The error model and the
+flow run outside CI, and their figures name their own runs.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
-| full_scale | 1.8432 to 2.2528 mA | 2.045 to 2.052 mA | three corners, extracted array |
-| cmp_unit, cmp_group | consistent in both orders | 1 in all 30 runs | three corners, 10 samples, extracted array |
-| cmp_noise_unit | at most 166.6 nA | 19.6 to 22.5 nA | three corners, estimate from .noise |
-| cmp_noise_group | at most 666.6 nA | 54.1 to 62.2 nA | three corners, estimate from .noise |
-| settle | at most 8 ns | 0.91 to 1.43 ns | three corners at -40 C and 85 C, extracted array |
-| power | at most 10 mW | 6.57 mW | tt, extracted array |
-| function_tt | at most 0.25 LSB | 0.036 and 0.071 LSB | tt, 2 samples, extracted array against the model |
-| agreement | at most 0.25 LSB | 0.036 to 0.080 LSB | three corners, 2 samples, extracted array against the model |
-| cmp_pairs | 0 errors | 0 in all 6 runs | three corners, 2 samples, extracted array |
-| logic_bench, logic_cases | 0 failures, at least 200 cases | 0 failures in 303 cases | RTL against the Python model |
-| inl, dnl, sfdr | 0.5 LSB, 0.5 LSB, 62 dBc | not in that run | the model bench came later, see doc/design_notes.rst |
-| reset, route, setup_slack, hold_slack | 0, 0, 0 ns, 0 ns | not built | the sequencer, top logic and flow are pending |
+| full_scale | 1.8432 to 2.2528 mA | 2.045 to 2.052 mA | CI, three corners, extracted array |
+| cmp_unit, cmp_group | consistent in both orders | 1 in all 30 runs | CI, three corners, 10 samples, extracted array |
+| cmp_noise_unit | at most 166.6 nA | 19.6 to 22.5 nA | CI, three corners, estimate from .noise |
+| cmp_noise_group | at most 666.6 nA | 54.1 to 62.2 nA | CI, three corners, estimate from .noise |
+| settle | at most 8 ns | 0.91 to 1.43 ns | CI, three corners at -40 C and 85 C, extracted array |
+| power | at most 10 mW | 6.57 mW | CI, tt, extracted array |
+| function_tt | at most 0.25 LSB | 0.072 and 0.096 LSB | CI, tt, 2 samples, extracted array against the model |
+| agreement | at most 0.25 LSB | 0.037 to 0.096 LSB | CI, three corners, 2 samples, extracted array against the model |
+| cmp_pairs | 0 errors | 0 in all 6 runs, margins 8.8 to 150.3 nA | CI, three corners, 2 samples, extracted array, pass 3 run by cal_sequencer in d_cosim |
+| logic_bench, logic_cases | 0 failures, at least 200 cases | 0 failures in 344 cases | CI, RTL against the Python model |
+| reset | 0 unknown outputs | 0 | CI, Icarus reset test of dac_digital |
+| inl, dnl | at most 0.5 LSB | 0.18 to 0.25 LSB and 0.24 to 0.31 LSB | error model, 1000 trials, three corners, 2 samples, outside CI |
+| inl_stretch, sfdr (stretch) | 0.3 LSB, 62 dBc | 0.25 LSB and 72.7 dBc at worst | error model, as above |
+| route, setup_slack, hold_slack | 0, at least 0 ns, at least 0 ns | 0, -1.53 ns (missed), +0.074 ns | `make flow` of dac_digital at commit 5bb87ff, slow and fast corners with a 5% derate, outside CI |
 
 Rows of the project's own hold the findings of the design review at the same corners.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
-| glitch | at most 1.5 pV s | 0.12 to 0.34 pV s | three corners at -40 C and 85 C, extracted array |
-| lsb_gain | -0.1% to 0.1% | -0.096% to 0.080% | three corners, schematic |
-| row_ground_spread | at most 500 uV | 36 uV | three corners, schematic with dac_core's ground network |
-| cmp_margin_mirror, cascode, follower, chopper | at least 50 mV each | 84, 54, 70 and 55 mV at their worst | three corners, 10 samples, extracted array |
-| dead_cell | 0 errors | 0 | three corners, extracted array |
-| dac_msb_array DRC, LVS | 0 errors, match | 0 errors, match | signoff/dac_msb_array.toml, extracted array alone |
-| dac_msb_array full_scale | 1.8432 to 2.2528 mA | 2.048 to 2.051 mA | three corners, extracted array alone |
-| crossed corners | the rows above | every row met | six crossings in signoff/crossings.toml, schematic |
+| glitch | at most 1.5 pV s | 0.15 to 0.36 pV s | CI, three corners at -40 C and 85 C, extracted array |
+| lsb_gain | -0.1% to 0.1% | -0.096% to 0.080% | CI, three corners, schematic |
+| row_ground_spread | at most 500 uV | 36 uV | CI, three corners, schematic with dac_core's ground network |
+| cmp_margin_mirror, cascode, follower, chopper | at least 50 mV each | 84, 54, 70 and 55 mV at their worst | CI, three corners, 10 samples, extracted array |
+| dead_cell | 0 errors | 0 | CI, three corners, extracted array |
+| driver_clock_delay, driver_setup, driver_hold | the window that the flow's SDC assumes | met | three corners at -40 C and 85 C, schematic, after that CI run |
+| dac_msb_array DRC, LVS | 0 errors, match | 0 errors, match | CI, signoff/dac_msb_array.toml |
+| dac_msb_array full_scale | 1.8432 to 2.2528 mA | 2.051 mA at worst | CI, three corners, extracted array alone |
+| crossed corners | the rows above | every row met | CI, six crossings in signoff/crossings.toml, schematic |
 
 ![staircase](doc/staircase.png)
 
-The plot shows the 32-code staircase of tt sample 1 from that CI run, measured on the whole circuit
-in pass 2 of the function bench and predicted by the model from the pass 1b currents. `make run`
-writes the same plot.
+The plot shows the 32-code staircase of tt sample 1 from the CI run of commit bc83a75, measured on
+the whole circuit in pass 2 of the function bench and predicted by the model from the pass 1b currents.
+`make run` writes the same plot.
+
+![model](doc/model_histogram.png)
+
+Worst INL and DNL after calibration of the 1000 model trials at tt and ss_cold, regenerated by
+benches/plot_model.py from the figures that the model bench printed for sample 1 (see the
+datasheet).
 
 ![layout](doc/msb_array.png)
 
 The drawn MSB array, 157.2 um by 133.2 um, with its ring of dummy cells. Only this block is drawn.
-The error model bench that gives INL, DNL and SFDR came after that run. The open rows and parts are listed
-in signoff/pending with their reasons.
+The open rows and parts are listed in signoff/pending with their reasons.
 
 ## Use
 
@@ -91,15 +99,17 @@ Build everything from source and run the tests and the sign-off, as CI does:
 
 The project needs `signoff`, the sign-off command installed on the machine, together with ngspice,
 Icarus Verilog 13, Yosys with read_slang, Magic, Netgen, OpenROAD-flow-scripts at $FLOW_HOME, GNU
-make and Python 3 with numpy, pytest and matplotlib. Each configuration in signoff/ gets one `signoff run` and one verdict. Only SIGNOFF
-PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending, which lists
-each unmet row and each part not yet built.
+make and Python 3 with numpy, pytest and matplotlib. CI gives each configuration in signoff/ one
+`signoff run` and one verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+failure stands in signoff/pending, which lists each unmet row and each part not yet built.
 
 | Configuration | Kind | What it judges |
 |---|---|---|
 | signoff/dac.toml | models | every bench at the corners and mismatch samples of signoff/dac.limits.toml, the specification's limits, with the MSB array extracted, and the rows of the project's own |
 | signoff/dac_msb_array.toml | analog | DRC, LVS and extraction of the drawn MSB array, and its full-scale current alone |
 | signoff/crossings.toml | models | the short benches at six crossed corners of process, supply, temperature and passives |
+| signoff/sweep/model.toml | models | the error model bench and its comparator fault, run by `make model-sweep` and not by CI |
+| signoff/sweep/flow.toml | models | the OpenROAD flow bench of dac_digital, run by `make flow-sweep` and not by CI |
 
 ## Logic flow
 
