@@ -22,9 +22,10 @@ that test where the part is not built yet.
      - blocks inl, dnl
      - The floors bind the consistency rows only. The comparator chops its mirror and targets 50 nA
        offset sigma at one unit and 200 nA at eight. The function bench gives the model these targets.
-     - The comparator bench prints the offset at one and eight units for each sample.
+     - The model bench prints the offset at one and eight units over twenty comparators, and
+       benches/comparator_offset.sp (make comparator-offset) bisects it for each sample.
        tests/test_search.py runs the search at the floors and at the targets and shows DNL above and
-       below 0.5 LSB. The model bench, not built yet, brings inl and dnl.
+       below 0.5 LSB. The model bench brings inl and dnl, outside CI for now.
    * - R2
      - pfet_01v8 needs about 1.22 V as a diode at 64 uA at ss and -40 C, which would leave CALA near
        0.2 V with eight cells and push the cells under test into triode.
@@ -61,8 +62,8 @@ that test where the part is not built yet.
      - blocks dnl at ss_cold
      - The LSB bias follows 16 replica cells through an lvt mirror, the LSB units are about 11 um2
        and the MSB source device about 12 um2, sized at ss_cold.
-     - The bias bench prints the unit sigma and the LSB gain error. The model bench, not built yet,
-       brings dnl at ss_cold.
+     - The bias bench prints the unit sigma and the LSB gain error. The model bench, outside CI,
+       gave dnl of 0.27 to 0.31 LSB at ss_cold.
    * - R7
      - Pass 3 with every driver latch clocked costs up to 170 CPU minutes for six runs.
      - CI time
@@ -79,15 +80,17 @@ that test where the part is not built yet.
      - A systematic LSB gain error of 2% at ss_cold steps every 32-code boundary by 0.62 LSB, while
        model trials centred on zero gain error still pass dnl.
      - blocks dnl
-     - The bias bench measures the mean LSB gain error against the MSB unit under normal output
-       conditions. The model bench must apply that mean with its sigma in every trial.
-     - The model bench, not built yet.
+     - The model bench measures the mean and sigma of the LSB gain error against the MSB unit over
+       twenty LSB bias paths with dac_core's ground network, and every trial draws from them.
+     - tests/test_model.py shows that a 2% mean LSB gain error fails dnl. The model bench runs
+       outside CI in signoff/sweep/model.toml.
    * - R10
      - All model trials sharing the offset of one comparator sample let luck decide dnl.
      - blocks inl, dnl
-     - The comparator bench measures the offset of every mismatch sample. The model bench must take
-       the mean and sigma of those offsets and draw a new offset for each trial.
-     - The model bench, not built yet.
+     - The model bench measures the offsets of twenty comparators at each size at the corner and
+       sample, and each trial draws its own offset from their mean and sigma.
+     - tests/test_model.py checks that every trial draws its own offset. The model bench runs
+       outside CI in signoff/sweep/model.toml (signoff/pending, model_bench).
    * - R11
      - With data launched and captured on the same clock edge, a carry step can mix old and new codes
        across the drivers for a whole cycle.
@@ -236,7 +239,8 @@ were taken into the design. The last column names the test or run that covers ea
        output delay) gives 1.7 ns of setup slack at 100 MHz for cal_search alone and 0.96 ns for
        dac_digital, where the first-cut cal_search gives -5.8 ns in the same estimate. The slow
        and fast Liberty belong to the flow script.
-     - The flow bench, not built yet, for setup_slack. Every search and dac_digital case of the
+     - make flow of dac_digital for setup_slack, which still missed by 1.53 ns at the slow corner, so
+       this finding is open (signoff/pending, flow). Every search and dac_digital case of the
        logic bench checks the search bit for bit against model/search.py.
    * - R25
      - The calibration hardware is larger than the MSB gate area it saves. The lvt replica mirror
