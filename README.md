@@ -9,15 +9,16 @@ the converter. The MSB array is drawn in Magic and every converter bench simulat
 netlist, while the other blocks are still transistor schematics.
 
 ```
- CODE[9:0]  CLK                                        AVDD    AVDD
-     |       |                                          50R     50R
- +---v-------v------------------+  D,EN[35:0] L[4:0]     |       |
- | logic (SystemVerilog)        |-----------------+    OUTP    OUTN
- |  cal_search  rank, trim,     |                 |      ^       ^
- |              fold x4, map    |  CA,CB[35:0]    |      |       |
- |  code_map    code -> cells   |---------+  +----v------+-------+----+
- +-------------^----------------+         |  | dac_driver x41, latched |<-- dac_clock <-- CLK, CKEN
-               | Q                        |  +-----------+-------------+
+ CODE[9:0] CLK RST_N BYPASS READY                       AVDD    AVDD
+     |      |    |     |      |                          50R     50R
+ +---v------v----v-----v------^-+  D,EN[35:0] L[4:0]     |       |
+ | dac_digital (SystemVerilog)  |-----------------+    OUTP    OUTN
+ |  cal_search     rank, trim,  |                 |      ^       ^
+ |                 fold x4, map |  CA,CB[35:0]    |      |       |
+ |  cal_sequencer  decisions    |---------+  +----v------+-------+----+
+ |  code_map       code, cells  |         |  | dac_driver x41, latched |<-- dac_clock <-- CLK, CKEN
+ +-------------^----------------+         |  +-----------+-------------+
+               | Q                        |
                |                          |              | SWP, SWN
  IREF --> dac_bias --VBN,VBC--------------+--> dac_msb_array (36 + 16 replica) + dac_lsb_array (5 bits)
             |    \--VBNL,VBCL <-- IREP -----------------^   CALA | CALB
