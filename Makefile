@@ -21,7 +21,7 @@ $(BUILD)/rtl/dac_digital_tb.vvp: $(RTL) tb/dac_digital_tb.sv
 
 $(BUILD)/rtl/%.vvp:
 	mkdir -p $(dir $@)
-	iverilog -g2012 -s $* -o $@ $^
+	iverilog -g2012 -I tb -s $* -o $@ $^
 
 # synthesis check of every module, no latch allowed
 synth: $(MODULES:%=$(BUILD)/synth/%.json)

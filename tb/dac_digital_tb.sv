@@ -99,33 +99,7 @@ module dac_digital_tb;
 
   // files
 
-  task automatic read_transcript(input string path, output string error);
-    int handle;
-    int number;
-    logic [79:0] word;
-    logic [8*256-1:0] line;
-    length = 0;
-    error = "";
-    handle = $fopen(path, "r");
-    if (handle == 0) begin
-      error = {"missing transcript ", path};
-      return;
-    end
-    number = 0;
-    while (error == "" && $fgets(line, handle) != 0) begin
-      number++;
-      if ($sscanf(line, "%h", word) != 1 || $isunknown(word))
-        $sformat(error, "garbled line %0d of %s", number, path);
-      else if (length == DECISIONS)
-        error = {"transcript too long ", path};
-      else begin
-        transcript[length] = word;
-        length++;
-      end
-    end
-    $fclose(handle);
-    if (error == "" && length == 0) error = {"empty transcript ", path};
-  endtask
+  `include "read_transcript.svh"
 
   // One code a line: the code, D and EN through the calibrated map, D and EN through the fixed
   // map, and L, as model/transfer.py gives them.
@@ -147,7 +121,7 @@ module dac_digital_tb;
   endtask
 
   task automatic load(input string trial, output string error);
-    read_transcript({case_dir, "/", trial, ".dec"}, error);
+    read_transcript({case_dir, "/", trial, ".dec"}, length, error);
     if (error == "") read_vectors({case_dir, "/", trial, ".vec"}, error);
   endtask
 

@@ -29,7 +29,7 @@ def require_tools(*tools):
 
 def compile_bench(top, sources, output):
     require_tools("iverilog", "vvp")
-    command = ["iverilog", "-g2012", "-s", top, "-o", str(output), *(str(source) for source in sources)]
+    command = ["iverilog", "-g2012", "-I", str(ROOT / "tb"), "-s", top, "-o", str(output), *(str(source) for source in sources)]
     run = subprocess.run(command, capture_output=True, text=True)
     if run.returncode != 0 or not Path(output).exists():
         raise BenchError(f"compile of {top} failed:\n{run.stdout}{run.stderr}")
