@@ -60,9 +60,9 @@ LINE_HOLD = 250e-9
 DECISION_TIMING = dict(reltol=1e-5)
 
 # Pass 3 runs cal_sequencer in d_cosim on a 100 MHz clock of its own. The sequencer latches the
-# ranking state and rests for 0.55 us, so its first decision starts within SEQUENCER_START, and
+# ranking state and rests for 1.55 us, so its first decision starts within SEQUENCER_START, and
 # each decision then takes DECISION, back to back.
-SEQUENCER_START = 0.6e-6
+SEQUENCER_START = 1.6e-6
 DECISION = 1.0e-6
 
 # A pair sits on the lines for this long before its reading, because a pair of single cells

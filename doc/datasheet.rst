@@ -145,9 +145,10 @@ is a tie, which counts as not greater. The search ranks the 36 cells, trims five
 
 cal_sequencer runs each decision in 100 cycles of the 100 MHz clock, with the times below counted
 from the clock edge at which CA, CB and EN select the pair. Before the first decision it clocks the
-ranking state into the drivers on four pulses, lowers CKEN on a falling edge, and lowers PD 0.515 us
-ahead, because the comparator mirror gate takes about 0.4 us to settle after power-up. Pass 3 of the
-function bench drives the transistor comparator with the same times. The dead-cell case releases
+ranking state into the drivers on four pulses, lowers CKEN on a falling edge, and lowers PD 1.515 us
+ahead. The comparator mirror gate needs about 0.4 us to settle after power-up, but enabling every
+cell out of reset kicks VBN by 31 mV and VBC by 0.3 V, and the bias needs about 1.5 us. Pass 3 of
+the function bench drives the transistor comparator with the same times. The dead-cell case releases
 reset after 200 ns, not 400 ns, and still leaves no error, so the sequencer's reset holds twice the
 time that the recovery from a dead cell needs.
 

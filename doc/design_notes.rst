@@ -272,6 +272,9 @@ by 31 mV and VBC by 0.3 V. Both settle to the solver's scatter in about 1.5 us, 
 rests 0.5 us before its first decision, so the first reading of a run sees VBN a few tenths of a
 millivolt high.
 The bench raises the first request at once, as cal_search does, and so decides on the chip's timing.
+At ss_cold the first pair then read 18 nA to 21 nA away from the PWL pass, which had started from
+a settled bias. cal_sequencer now rests 1.5 us (REST_CYCLES 150, its count widened to eight bits)
+before its first decision, and pass 3 waits for it.
 
 Each time ngspice rejects a step that d_cosim has already run Icarus to, the Icarus shim prints a
 time reversal error and d_cosim reports that XSPICE time is behind. Both came only during the six

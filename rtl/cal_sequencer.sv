@@ -33,14 +33,16 @@ module cal_sequencer (
   localparam int DECISION = 100;
 
   // The drivers take D low on a few clock pulses before CKEN falls, and the comparator then
-  // rests powered with the driver clock quiet for at least 0.5 us before its first decision.
+  // rests powered with the driver clock quiet before its first decision. The rest is 1.5 us,
+  // not the 0.5 us that the comparator mirror needs, because enabling every cell out of reset
+  // kicks VBN by 31 mV and VBC by 0.3 V, and the bias takes about 1.5 us to settle.
   localparam int LATCH_CYCLES = 4;
-  localparam int REST_CYCLES = 50;
+  localparam int REST_CYCLES = 150;
 
   typedef enum logic [1:0] {IDLE, PREPARE, WAIT, DECIDE} state_t;
 
   state_t state;
-  logic [6:0] count;
+  logic [7:0] count;
   logic [35:0] select_a;
   logic [35:0] select_b;
 
@@ -57,13 +59,13 @@ module cal_sequencer (
       select_a <= '0;
       select_b <= '0;
     end else begin
-      count <= count + 7'd1;
+      count <= count + 8'd1;
       case (state)
         IDLE: begin
           state <= PREPARE;
           count <= '0;
         end
-        PREPARE: if (count == 7'(LATCH_CYCLES + REST_CYCLES)) state <= WAIT;
+        PREPARE: if (count == 8'(LATCH_CYCLES + REST_CYCLES)) state <= WAIT;
 
         // The pair of the last decision stays on the lines, with the comparator in reset.
         WAIT: if (cmp_request) begin
@@ -73,7 +75,7 @@ module cal_sequencer (
           state <= DECIDE;
         end
 
-        DECIDE: if (count == 7'(DECISION - 1)) begin
+        DECIDE: if (count == 8'(DECISION - 1)) begin
           if (cmp_request) begin
             select_a <= cala_select;
             select_b <= calb_select;
@@ -113,17 +115,17 @@ module cal_sequencer (
     end else begin
       ca <= select_a;
       cb <= select_b;
-      cmprst <= !(deciding && count >= 7'(RESET_END));
-      cmpclk <= deciding && count >= 7'(LATCH_ON) && count < 7'(LATCH_OFF);
-      chop_early <= deciding && count >= 7'(CHOP_ON) && count < 7'(CHOP_OFF);
+      cmprst <= !(deciding && count >= 8'(RESET_END));
+      cmpclk <= deciding && count >= 8'(LATCH_ON) && count < 8'(LATCH_OFF);
+      chop_early <= deciding && count >= 8'(CHOP_ON) && count < 8'(CHOP_OFF);
       pd <= (state == IDLE);
       idle <= (state == IDLE);
-      clock_on <= (state == IDLE) || (state == PREPARE && count < 7'(LATCH_CYCLES));
+      clock_on <= (state == IDLE) || (state == PREPARE && count < 8'(LATCH_CYCLES));
 
       // Q has settled 30 ns after the latch edge and holds until the next one, so it is taken
       // once at that moment with no synchroniser.
-      if (deciding && count == 7'(READ_AT)) cmp_diode_larger <= q;
-      cmp_valid <= deciding && count >= 7'(READ_AT) && count < 7'(DECISION - 1);
+      if (deciding && count == 8'(READ_AT)) cmp_diode_larger <= q;
+      cmp_valid <= deciding && count >= 8'(READ_AT) && count < 8'(DECISION - 1);
     end
   end
 

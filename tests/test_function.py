@@ -270,7 +270,7 @@ def test_wrapper_record_gives_the_sequencer_timing(wrapper_run):
     folder, requests, _ = wrapper_run
     edges, decisions = function.read_sequencer_record(folder / "sequencer.txt", requests)
     assert [decision.answer for decision in decisions] == [0, 1, 0, 1]
-    first = 575e-9
+    first = 1575e-9
     for index, decision in enumerate(decisions):
         start = first + index * function.DECISION
         assert (decision.cala, decision.calb) == requests[index]

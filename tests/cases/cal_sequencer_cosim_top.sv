@@ -30,6 +30,6 @@ module cal_sequencer_cosim_top;
     $display("pins %0d %h %h %h %h %h %b %b %b %b", $time, {ca_high, ca_low}, {cb_high, cb_low},
              {en_high, en_low}, {d_high, d_low}, lsb, cken_inverted, cmprst_inverted, pd_inverted, chop);
 
-  initial #5000000 $finish;
+  initial #6000000 $finish;
 
 endmodule
