@@ -194,7 +194,7 @@ The plot is drawn by layout/plot_layout.py from the GDS.
 Results
 -------
 
-The figures below come from one clean-clone CI run of commit b6470cc, `signoff run` on each
+The figures below come from one clean-clone CI run of commit 64d973a, `signoff run` on each
 configuration in signoff/. In the converter benches the MSB array is the netlist extracted from its
 layout, with wiring capacitance, and every other block is its transistor schematic with junction
 areas and the estimated wires and ground network of dac_core. The bias bench alone uses the array's
@@ -278,10 +278,9 @@ The comparator bench no longer searches for the offset. The model bench measures
 comparators at each size (see Error model), and benches/comparator_offset.sp, run by `make
 comparator-offset` at tt over ten samples, found sigmas of 38.6 nA at one unit and 38.4 nA at eight,
 against design targets of 50 nA and 200 nA. In pass 3 of the function bench, which cal_sequencer
-drives through d_cosim, every firm pair of the six runs was decided correctly, 8.8 nA to 150.3 nA clear of the sign of
-its measured difference. The logic bench ran 344
-cases, 263 searches, 61 code maps and 20 runs of dac_digital, with no failure, and the reset test
-found no unknown output.
+drives through d_cosim, every firm pair of the six runs was decided correctly, 7.8 nA to 145.5 nA
+clear of the sign of its measured difference. The logic bench ran 344 cases, 263 searches, 61 code
+maps and 20 runs of dac_digital, with no failure, and the reset test found no unknown output.
 
 signoff/dac_msb_array.toml found no DRC error in the kit's KLayout deck or in Magic's full rules, an
 LVS match of 312 devices, and a full-scale current of 2.048 mA to 2.051 mA from 32 extracted cells
@@ -334,7 +333,7 @@ dac_msb_array is drawn, 157.2 um by 133.2 um (20,939 um2) with its dummies.
      - 2,700
      - 338
 
-The power bench of the same CI run splits the 6.57 mW at tt, with codes alternating between 0 and
+The power bench of the CI run of commit 64d973a splits the 6.57 mW at tt, with codes alternating between 0 and
 1023 at 100 MS/s, as below. The replica cells and their mirror cost 28% of the power to make the
 LSB gain follow the MSB unit (R25).
 
@@ -475,7 +474,7 @@ Crossed corners
 ---------------
 
 signoff/crossings.toml runs the short benches at six corners that cross process, supply, temperature
-and passives. Every row was met in the CI run of commit b6470cc, with the worst figures below.
+and passives. Every row was met in the CI run of commit 64d973a, with the worst figures below.
 
 .. list-table::
    :header-rows: 1
@@ -533,12 +532,11 @@ other blocks met their rows at every crossing before and after.
 Simulation cost
 ---------------
 
-The time of each bench in the CI run of commit b6470cc is given below, summed over its runs from
-the moment each deck was written to the end of its last file. Eight runs shared eight cores, and up
-to six more simulation and flow processes outside CI shared the machine for most of the run, so
-every figure here is inflated by that load. The function bench prints the CPU time of each pass,
-2.4 min to 2.7 min for pass 1, 8.2 min to 9.3 min for pass 1b, 7.4 min to 7.9 min for pass 2 and
-4.8 min to 5.2 min for pass 3 in that run.
+The time of each bench in the CI run of commit 64d973a is given below, summed over its runs from
+the moment each deck was written to the end of its last file, while eight runs shared eight cores
+and nothing else ran on the machine. The function bench prints the CPU time of each pass, 2.3 min
+to 2.6 min for pass 1, 8.7 min to 9.8 min for pass 1b, 7.1 min to 7.9 min for pass 2 and 6.0 min
+to 6.4 min for pass 3 in that run.
 
 .. list-table::
    :header-rows: 1
@@ -551,82 +549,87 @@ every figure here is inflated by that load. The function bench prints the CPU ti
    * - crossings
      - bias
      - 6
-     - 3.5 min
-     - 0.9 min
+     - 1.9 min
+     - 0.4 min
    * - crossings
      - comparator
      - 12
-     - 24.8 min
-     - 4.0 min
+     - 11.6 min
+     - 1.9 min
    * - crossings
      - comparator_noise
      - 6
-     - 7.0 min
-     - 3.2 min
+     - 3.3 min
+     - 1.5 min
    * - crossings
      - full_scale
      - 6
-     - 12.7 min
-     - 2.3 min
+     - 4.9 min
+     - 1.0 min
    * - crossings
      - settle
      - 6
-     - 22.4 min
-     - 4.0 min
+     - 13.6 min
+     - 2.5 min
    * - dac
      - bias
      - 3
-     - 7.5 min
-     - 2.8 min
+     - 3.2 min
+     - 1.1 min
    * - dac
      - comparator
      - 30
-     - 97.2 min
-     - 4.0 min
+     - 55.8 min
+     - 2.2 min
    * - dac
      - comparator_noise
      - 3
-     - 4.0 min
-     - 1.4 min
+     - 2.2 min
+     - 0.8 min
    * - dac
      - dead_cell
      - 3
-     - 13.1 min
-     - 4.9 min
+     - 7.6 min
+     - 2.7 min
+   * - dac
+     - driver_timing
+     - 6
+     - 2.1 min
+     - 0.4 min
    * - dac
      - full_scale
      - 3
-     - 3.8 min
-     - 1.3 min
+     - 2.3 min
+     - 0.9 min
    * - dac
      - function
      - 6
-     - 206.7 min
-     - 35.8 min
+     - 154.2 min
+     - 26.5 min
    * - dac
      - logic
      - 1
-     - 3.1 min
-     - 3.1 min
+     - 1.2 min
+     - 1.2 min
    * - dac
      - power
      - 1
-     - 9.6 min
-     - 9.6 min
+     - 4.9 min
+     - 4.9 min
    * - dac
      - settle
      - 6
-     - 29.6 min
-     - 5.2 min
+     - 17.6 min
+     - 3.2 min
    * - dac_msb_array
      - msb_array
      - 3
-     - 0.1 min
+     - 0.2 min
      - 0.1 min
 
-The whole CI run took 64.7 minutes on eight cores and 287 CPU minutes, against the 30 minutes
-aimed at. At that CPU time two cores would take about 145 minutes, over the 120 allowed, but the
-same decks take less CPU without the load: a comparator run took 65 s on an idle machine against
-about 3.2 minutes here. No run on two cores or on an idle machine was made, so the time on two
-cores is not known. The model bench (about 10 CPU minutes a run, twelve runs with its fault) and the
-OpenROAD flow (about 56 CPU minutes) run outside CI.
+The whole CI run took 43.9 minutes on eight cores and 288 CPU minutes, against the 30 minutes
+aimed at. At that CPU time two cores would take about 144 minutes, over the 120 allowed, though
+fewer runs sharing the memory would take less CPU: a comparator run took 65 s on an idle machine
+against about 1.9 minutes here. No run on two cores was made, so the time on two cores is not
+known. The function bench is 154 of the 287 summed minutes. The model bench (about 10 CPU minutes
+a run, twelve runs with its fault) and the OpenROAD flow (about 56 CPU minutes) run outside CI.

@@ -141,6 +141,11 @@ comparator runs took about three times their CPU time on an idle machine. The fu
 about 21 to 25 CPU minutes a run under that load, is now the largest part, and its passes are held
 by reading accuracy at ss_cold rather than by idle rest. A run on two cores has not been made.
 
+The CI run of commit 64d973a, with nothing else on the machine, took 43.9 minutes on eight cores
+and 288 CPU minutes. The function bench took 154 of the 287 summed minutes, with pass 3 about a
+minute longer than before because the sequencer rests 1.5 us and clocks the ranking state in six
+pulses. At 288 CPU minutes two cores would need about 144 minutes, so CI time is still open.
+
 Drawn MSB array
 ---------------
 

@@ -29,7 +29,7 @@ netlist, while the other blocks are still transistor schematics.
 ## Results
 
 The transistor and logic figures below come from one clean-clone CI run (`bash .ci/run`, which runs
-`signoff run` on each configuration in signoff/) of commit b6470cc. In the converter benches the MSB
+`signoff run` on each configuration in signoff/) of commit 64d973a. In the converter benches the MSB
 array is the netlist extracted from its layout by Magic, with wiring capacitance, and every other
 block is its transistor schematic with junction areas and the estimated wires and ground network of
 spice/dac_core.spice. The locked corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C) and ff_hot
@@ -46,7 +46,7 @@ flow run outside CI, and their figures name their own runs.
 | power | at most 10 mW | 6.57 mW | CI, tt, extracted array |
 | function_tt | at most 0.25 LSB | 0.072 and 0.096 LSB | CI, tt, 2 samples, extracted array against the model |
 | agreement | at most 0.25 LSB | 0.037 to 0.096 LSB | CI, three corners, 2 samples, extracted array against the model |
-| cmp_pairs | 0 errors | 0 in all 6 runs, margins 8.8 to 150.3 nA | CI, three corners, 2 samples, extracted array, pass 3 run by cal_sequencer in d_cosim |
+| cmp_pairs | 0 errors | 0 in all 6 runs, margins 7.8 to 145.5 nA | CI, three corners, 2 samples, extracted array, pass 3 run by cal_sequencer in d_cosim |
 | logic_bench, logic_cases | 0 failures, at least 200 cases | 0 failures in 344 cases | CI, RTL against the Python model |
 | reset | 0 unknown outputs | 0 | CI, Icarus reset test of dac_digital |
 | inl, dnl | at most 0.5 LSB | 0.18 to 0.25 LSB and 0.24 to 0.31 LSB | error model, 1000 trials, three corners, 2 samples, outside CI |
@@ -62,7 +62,7 @@ Rows of the project's own hold the findings of the design review at the same cor
 | row_ground_spread | at most 500 uV | 36 uV | CI, three corners, schematic with dac_core's ground network |
 | cmp_margin_mirror, cascode, follower, chopper | at least 50 mV each | 84, 54, 70 and 55 mV at their worst | CI, three corners, 10 samples, extracted array |
 | dead_cell | 0 errors | 0 | CI, three corners, extracted array |
-| driver_clock_delay, driver_setup, driver_hold | the window that the flow's SDC assumes | met | three corners at -40 C and 85 C, schematic, after that CI run |
+| driver_clock_delay, driver_setup, driver_hold | the window that the flow's SDC assumes | 0.189 to 0.297 ns, 0.133 ns and 0.047 ns at worst | CI, three corners at -40 C and 85 C, schematic |
 | dac_msb_array DRC, LVS | 0 errors, match | 0 errors, match | CI, signoff/dac_msb_array.toml |
 | dac_msb_array full_scale | 1.8432 to 2.2528 mA | 2.051 mA at worst | CI, three corners, extracted array alone |
 | crossed corners | the rows above | every row met | CI, six crossings in signoff/crossings.toml, schematic |
