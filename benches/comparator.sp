@@ -218,51 +218,48 @@ RCB35 OFF CB35 500
 + v(xcmp.d1)={vdd-0.25} v(xcmp.d2)={vdd-0.25} v(xcmp.e1)={3*vdd-4.3} v(xcmp.e2)={3*vdd-4.3}
 + v(xcmp.vc)={3*vdd-5.1} v(xcmp.tail)={3*vdd-4.9} v(xcmp.pan)={vdd-0.5} v(xcmp.pap)={vdd-0.5}
 
+* the corner's supply, which the control script takes as its logic high level
+.csparam supply={vdd}
+
 .control
 set num_threads=1
 set tstep = 10n
 set tmax = 20n
-save v(q) v(calaa) v(avdd) v(cala) v(calb) v(xcmp.e1) v(xcmp.e2) vama#branch vamb#branch
+save v(q) v(calaa) v(cala) v(calb) v(xcmp.e1) v(xcmp.e2) vama#branch vamb#branch
 
-* logic high level
-op
-let level = v(avdd)
-set vhi = "$&level"
+* logic high level, the supply of the corner
+set vhi = "$&supply"
 
 echo "size order target_a diff_a inject_cala inject_calb q_v d cala_min_v" > decisions.txt
 
-* per size, a pair at plus and minus the target in both orders
-foreach size 1 8
-  if $size = 1
-    set grp = u
-    set mag = 5e-7
-  else
-    set grp = g
-    set mag = 2e-6
+* Each size starts with the cells in reset, A on the diode side and no trim. That operating
+* point gives the margins of the first chop phase and the cells' difference in order 1, and
+* the second phase takes one more operating point with CHOP held high after every decision.
+set worst_mirror = 10
+set worst_cascode = 10
+set worst_follower = 10
+set worst_chopper = 10
+foreach phase 0 1
+  if $phase = 1
+    alter @vchop[pwl] = [ 0 $vhi 1 $vhi ]
   end
-  if $size = 1
-    alter vuswn dc=0
-    alter vgswn dc=$vhi
-  else
-    alter vuswn dc=$vhi
-    alter vgswn dc=0
-  end
-  set step = 0
-  repeat 4
-    let next = $step + 1
-    set step = "$&next"
-    if $step <= 2
-      set order = 1
+  foreach size 1 8
+    if $size = 1
+      set grp = u
+      set mag = 5e-7
     else
-      set order = 2
+      set grp = g
+      set mag = 2e-6
     end
-    if $step = 1 | $step = 3
-      set target = $mag
+    if $size = 1
+      alter vuswn dc=0
+      alter vgswn dc=$vhi
     else
-      set target = -$mag
+      alter vuswn dc=$vhi
+      alter vgswn dc=0
     end
 
-    * route the pair, A on the diode side in order 1
+    * the pair in reset in order 1
     alter vuaca dc=0
     alter vuacb dc=0
     alter vubca dc=0
@@ -271,93 +268,15 @@ foreach size 1 8
     alter vgacb dc=0
     alter vgbca dc=0
     alter vgbcb dc=0
-    if $order = 1
-      alter v{$grp}aca dc=$vhi
-      alter v{$grp}bcb dc=$vhi
-    else
-      alter v{$grp}acb dc=$vhi
-      alter v{$grp}bca dc=$vhi
-    end
-
-    * measure the cells with the lines held equal by reset, once per order
-    if $step = 1 | $step = 3
-      alter iinja dc=0
-      alter iinjb dc=0
-      op
-      if $order = 1
-        let diff = vama#branch - vamb#branch
-        set diff1 = "$&diff"
-      else
-        let diff = vamb#branch - vama#branch
-        set diff2 = "$&diff"
-      end
-    end
-    if $order = 1
-      set diff = $diff1
-    else
-      set diff = $diff2
-    end
-
-    * trim the difference on the line that must grow
-    let gap = $target - $diff
-    let amount = abs(gap)
-    set amount = "$&amount"
-    set inja = 0
-    set injb = 0
-    let ontoa = ((gap gt 0) and ($order eq 1)) or ((gap le 0) and ($order eq 2))
-    if ontoa
-      set inja = $amount
-    else
-      set injb = $amount
-    end
-    alter iinja dc=$inja
-    alter iinjb dc=$injb
-
-    * one decision from the release of reset to the latch
-    tran $tstep 530n 0 $tmax
-    let qv = v(q)[length(v(q)) - 1]
-    let larger = qv gt $vhi / 2
-    let cmin = vecmin(v(calaa))
-    echo "$size $order $target $diff $inja $injb $&qv $&larger $&cmin" >> decisions.txt
-  end
-end
-
-* saturation margins, |Vds| less |Vdsat|, in reset at each size and chop phase
-* The chopper margin is 100 mV less the largest drop across a closed chopper switch, so a row
-* at 50 mV holds each closed switch to a drop of 50 mV.
-set worst_mirror = 10
-set worst_cascode = 10
-set worst_follower = 10
-set worst_chopper = 10
-alter iinja dc=0
-alter iinjb dc=0
-foreach size 1 8
-  alter vuaca dc=0
-  alter vuacb dc=0
-  alter vubca dc=0
-  alter vubcb dc=0
-  alter vgaca dc=0
-  alter vgacb dc=0
-  alter vgbca dc=0
-  alter vgbcb dc=0
-  if $size = 1
-    alter vuaca dc=$vhi
-    alter vubcb dc=$vhi
-    alter vuswn dc=0
-    alter vgswn dc=$vhi
-  else
-    alter vgaca dc=$vhi
-    alter vgbcb dc=$vhi
-    alter vuswn dc=$vhi
-    alter vgswn dc=0
-  end
-  foreach phase 0 1
-    if $phase = 0
-      alter @vchop[pwl] = [ 0 0 1 0 ]
-    else
-      alter @vchop[pwl] = [ 0 $vhi 1 $vhi ]
-    end
+    alter v{$grp}aca dc=$vhi
+    alter v{$grp}bcb dc=$vhi
+    alter iinja dc=0
+    alter iinjb dc=0
     op
+
+    * saturation margins, |Vds| less |Vdsat|
+    * The chopper margin is 100 mV less the largest drop across a closed chopper switch, so a
+    * row at 50 mV holds each closed switch to a drop of 50 mV.
     let mirror = vector(2)
     let mirror[0] = abs(@m.xcmp.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcmp.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
     let mirror[1] = abs(@m.xcmp.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcmp.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
@@ -389,6 +308,80 @@ foreach size 1 8
     set worst_follower = "$&worst"
     let worst = $worst_chopper - ($worst_chopper - chopper) * (chopper lt $worst_chopper)
     set worst_chopper = "$&worst"
+
+    * a pair at plus and minus the target in both orders, in the first phase only
+    if $phase = 0
+      let diff = vama#branch - vamb#branch
+      set diff1 = "$&diff"
+      set step = 0
+      repeat 4
+        let next = $step + 1
+        set step = "$&next"
+        if $step <= 2
+          set order = 1
+        else
+          set order = 2
+        end
+        if $step = 1 | $step = 3
+          set target = $mag
+        else
+          set target = -$mag
+        end
+
+        * route the pair, A on the diode side in order 1
+        alter vuaca dc=0
+        alter vuacb dc=0
+        alter vubca dc=0
+        alter vubcb dc=0
+        alter vgaca dc=0
+        alter vgacb dc=0
+        alter vgbca dc=0
+        alter vgbcb dc=0
+        if $order = 1
+          alter v{$grp}aca dc=$vhi
+          alter v{$grp}bcb dc=$vhi
+        else
+          alter v{$grp}acb dc=$vhi
+          alter v{$grp}bca dc=$vhi
+        end
+
+        * measure the cells in order 2 with the lines held equal by reset
+        if $step = 3
+          alter iinja dc=0
+          alter iinjb dc=0
+          op
+          let diff = vamb#branch - vama#branch
+          set diff2 = "$&diff"
+        end
+        if $order = 1
+          set diff = $diff1
+        else
+          set diff = $diff2
+        end
+
+        * trim the difference on the line that must grow
+        let gap = $target - $diff
+        let amount = abs(gap)
+        set amount = "$&amount"
+        set inja = 0
+        set injb = 0
+        let ontoa = ((gap gt 0) and ($order eq 1)) or ((gap le 0) and ($order eq 2))
+        if ontoa
+          set inja = $amount
+        else
+          set injb = $amount
+        end
+        alter iinja dc=$inja
+        alter iinjb dc=$injb
+
+        * one decision from the release of reset to the latch
+        tran $tstep 530n 0 $tmax
+        let qv = v(q)[length(v(q)) - 1]
+        let larger = qv gt $vhi / 2
+        let cmin = vecmin(v(calaa))
+        echo "$size $order $target $diff $inja $injb $&qv $&larger $&cmin" >> decisions.txt
+      end
+    end
   end
 end
 let mirror_mv = $worst_mirror * 1e3
