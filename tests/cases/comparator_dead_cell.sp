@@ -220,14 +220,15 @@ RCB35 OFF CB35 500
 + v(xcmp.d1)={vdd-0.25} v(xcmp.d2)={vdd-0.25} v(xcmp.e1)={3*vdd-4.3} v(xcmp.e2)={3*vdd-4.3}
 + v(xcmp.vc)={3*vdd-5.1} v(xcmp.tail)={3*vdd-4.9} v(xcmp.pan)={vdd-0.5} v(xcmp.pap)={vdd-0.5}
 
+* the corner's supply, which the control script takes as its logic high level
+.csparam supply={vdd}
+
 .control
 set num_threads=1
-save v(q) v(cala) v(calb) v(avdd) vama#branch vamb#branch
+save v(q) v(cala) v(calb) vama#branch vamb#branch
 
-* logic high level
-op
-let level = v(avdd)
-set vhi = "$&level"
+* logic high level, the supply of the corner
+set vhi = "$&supply"
 
 * the pair's difference in both orders, measured in reset
 alter @vaca[pwl] = [ 0 $vhi 1e-9 $vhi ]
