@@ -146,6 +146,34 @@ and 288 CPU minutes. The function bench took 154 of the 287 summed minutes, with
 minute longer than before because the sequencer rests 1.5 us and clocks the ranking state in six
 pulses. At 288 CPU minutes two cores would need about 144 minutes, so CI time is still open.
 
+Cost of the comparator decks
+----------------------------
+
+A comparator run at tt spends about 5 s reading the netlist, 70% of its time in the eight
+decisions and most of the rest in 19 operating points of about 1.5 s each, of which 0.7 s is
+Sparse reordering the matrix at the start of every analysis. Each decision takes about 150
+accepted points, and about 105 of them fall within a few nanoseconds of the release, the two
+CHOP edges and the latch clock, so the step ceiling and the stop time bear on few of them.
+
+The first operating point only read the supply, which .csparam now gives the control script,
+and the operating point of each size in order 1 is the first chop phase of the margins, so a
+run takes 16 analyses in place of 19 and the dead-cell case 3 in place of 4. Every decision,
+record and margin came out identical at tt, ss_cold and ff_hot in samples 1 and 10, and the
+saving is about 5% of a run.
+
+KLU in place of Sparse took each operating point from about 1.4 s to 0.35 s and each
+one-unit decision from about 8 s to 4 s. At eight units Newton stopped converging after the
+release, up to 27 iterations a point, and one decision took 8,500 iterations and 64 s against
+650 iterations and 8 s. The levels of Q at the read moved by up to 4 mV and the lowest CALA by
+90 uV. With pivrel at 0.1 the eight-unit decisions converged again, but each operating point
+took about 250 iterations and the run was no faster. ngspice's KLU has a relative pivot
+tolerance only, so the decks keep Sparse.
+
+A step ceiling of 100 ns in place of 20 ns cut the accepted points of a comparator run by 7%
+and its iterations by 4%, and moved the low levels of Q by 3 uV and the lowest CALA by 10 uV.
+In the dead-cell case it cut the points by 7% and moved X - G by up to 75 uV. Both decks keep
+20 ns.
+
 Drawn MSB array
 ---------------
 
