@@ -13,8 +13,10 @@ VCLK clk_source 0 pulse(0 {vdd} 2.5n 100p 100p 4.9n 10n)
 RCLK clk_source clk 50
 
 * 511 and 512 held four cycles each, launched just after the rising edge, one step each way
-VUPPER upper 0 pulse(0 {vdd} 32.8n 100p 100p 39.9n 80n)
-VLOWER lower 0 pulse({vdd} 0 32.8n 100p 100p 39.9n 80n)
+* The first step is latched at 17.55 ns, one clock period after the first code, as in the model
+* bench's settle deck.
+VUPPER upper 0 pulse(0 {vdd} 12.8n 100p 100p 39.9n 80n)
+VLOWER lower 0 pulse({vdd} 0 12.8n 100p 100p 39.9n 80n)
 VHIGH high 0 {vdd}
 VLOW low 0 0
 Xdac iref clk high upper lower lower lower lower lower lower lower lower lower low high low high q qb outp outn
@@ -31,7 +33,9 @@ CPADN outn 0 2p
 * driver latches at code 511
 * The operating point leaves each master latch wherever Newton lands, and the first clock edge
 * then swings the array and kicks the bias lines for some 300 ns. Starting every latch at its
-* code-511 level lets the first step come after three clock cycles.
+* code-511 level lets the first step come after one clock period. At -40 C the operating point
+* falls back to gmin stepping, which drops the nodesets, so every master starts low (code 0) and
+* the first falling edge latches 511 at 7.55 ns, 10 ns before the first step.
 .nodeset v(xdac.xcore.xdrv0.m1)=0 v(xdac.xcore.xdrv0.m2)={vdd}
 + v(xdac.xcore.xdrv1.m1)=0 v(xdac.xcore.xdrv1.m2)={vdd}
 + v(xdac.xcore.xdrv2.m1)=0 v(xdac.xcore.xdrv2.m2)={vdd}
@@ -77,7 +81,7 @@ CPADN outn 0 2p
 .options reltol=1e-5 abstol=1e-12 vntol=1e-6 chgtol=1e-12 klu bypass=1
 .control
 save v(outp) v(outn) v(clk) v(upper)
-tran 1n 120n 0 0.1n
+tran 1n 96.5n 0 0.1n
 let differential = v(outp) - v(outn)
 wrdata settle.txt differential v(clk) v(upper)
 .endc

@@ -96,6 +96,30 @@ in place of 190 ns. At tt the settling came to 1.091 ns and 1.039 ns and the gli
 and 0.250 pV s at -40 C and 85 C, against 1.091 ns, 1.038 ns, 0.222 pV s and 0.238 pV s with the
 long start.
 
+The settle deck now latches its first step at 17.55 ns, one clock period after the first code, as
+the model bench's settle deck does, and ends at 96.5 ns, which still holds the final window of the
+second step. At tt the accepted points fell from 1727 to 1384 and the CPU time of a run from about
+158 s to 132 s. Without device bypass the figures at -40 C moved by at most 0.5 ps and 0.007 pV s
+(1.0943 ns and 0.194 pV s against 1.0945 ns and 0.189 pV s at tt, 1.2384 ns and 0.217 pV s against
+1.2386 ns and 0.213 pV s at ss_cold, 0.9131 ns and 0.124 pV s against 0.9135 ns and 0.117 pV s at
+ff_hot). With bypass, as the deck runs, the glitch moved by up to 0.05 pV s, the scatter that bypass
+already gives.
+
+The nodesets of the driver latches hold only where Newton converges from them. At 85 C it does,
+and the run starts at code 511. At -40 C the first attempt fails at every corner, gmin stepping
+drops the nodesets, every master starts low and the first falling edge latches 511 at 7.55 ns. The
+operating point then takes about 700 iterations and 36 s of a 158 s run at tt. Each nodeset makes
+ngspice search every circuit node at each iteration that applies it, and nodesets on M1 alone cut
+that to 20 s, but at 85 C Newton then failed as well and the run started at code 0, so both nodes
+keep theirs. Newton converged in 54 iterations only with nodesets on the comparator and the bias
+together, about a hundred nodes, which cost more than they saved, and an .ic on M1 of each latch
+held code 511 at -40 C but took 115 s.
+
+A step ceiling of 0.2 ns or none in place of 0.1 ns cut the points of a run to 1217 or 878, but
+moved the settling at tt and -40 C from 1.091 ns to 1.106 ns and 1.113 ns, away from the 1.055 ns of
+a run at 20 ps without bypass, because the band exit is read between points up to the ceiling
+apart. The ceiling stays at 0.1 ns.
+
 Driver size
 -----------
 
