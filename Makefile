@@ -94,14 +94,34 @@ layout:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration runs, and the first failure decides the exit status
+# every configuration runs, and any failure decides the exit status
 CONFIGURATIONS := $(sort $(wildcard signoff/*.toml))
 CONFIGURATIONS := $(filter-out %.limits.toml,$(CONFIGURATIONS))
+MAIN_CONFIGURATION := signoff/dac.toml
+SIDE_CONFIGURATIONS := $(filter-out $(MAIN_CONFIGURATION),$(CONFIGURATIONS))
 
+# The other configurations run beside dac.toml on a quarter of the cores, because the six function
+# runs of dac.toml end last and leave the other cores idle for their last quarter hour. Each log is
+# printed once every run has ended.
 signoff:
+	mkdir -p $(BUILD)/logs
+	rm -f $(BUILD)/logs/*.log $(BUILD)/logs/*.status
+	side=$$(( $$(nproc) / 4 )); [ $$side -ge 1 ] || side=1; \
+	( for configuration in $(SIDE_CONFIGURATIONS); do \
+	    name=$$(basename $$configuration .toml); \
+	    $(SIGNOFF) run -j $$side $$configuration > $(BUILD)/logs/$$name.log 2>&1; \
+	    echo $$? > $(BUILD)/logs/$$name.status; \
+	  done ) & \
+	side_runs=$$!; \
+	name=$$(basename $(MAIN_CONFIGURATION) .toml); \
+	$(SIGNOFF) run $(MAIN_CONFIGURATION) > $(BUILD)/logs/$$name.log 2>&1; \
+	echo $$? > $(BUILD)/logs/$$name.status; \
+	wait $$side_runs; \
 	status=0; \
 	for configuration in $(CONFIGURATIONS); do \
-	  $(SIGNOFF) run $$configuration || status=1; \
+	  name=$$(basename $$configuration .toml); \
+	  cat $(BUILD)/logs/$$name.log; \
+	  [ "$$(cat $(BUILD)/logs/$$name.status 2>/dev/null)" = 0 ] || { echo "$$configuration ended with a failure"; status=1; }; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status

@@ -40,24 +40,27 @@ READ_GUARD = 6e-9
 LOAD_AT = 1e-9
 FIRST_STEP = 0.5e-6
 
-# Passes 1b and 2 average 50 ns of each code at reltol 3e-6, because at 1e-5 the bias lines are
-# solved only to about 9 uV and a reading scatters by about 100 ppm. A staircase step that moves up
-# to 31 cells left a tail of about 150 ppm that decays over some 200 ns, so both passes read 150 ns
-# to 200 ns after the step. Pass 1b read 40 ns to 90 ns after its steps of one or two cells was
-# enough at tt, but left its summed cells about 170 ppm low at ss_cold.
-CELL_TIMING = dict(hold=221e-9, window=50e-9, reltol=3e-6)
-STAIRCASE_TIMING = dict(hold=221e-9, window=50e-9, reltol=3e-6)
+# Passes 1b and 2 run without device bypass, because bypass let the solver keep a device's stale
+# current while its bias moved by a few microvolts, and the staircase then scattered by up to 0.14 LSB
+# at ss_cold from one step ceiling to another. Without it the readings at 4 ns and 12 ns ceilings
+# agree within 2 nA, and at reltol 1e-5 within 10 nA of 3e-6. A step of 16 cells settles to within
+# 4 nA in 100 ns at ss_cold, and each code is read 50 ns to 100 ns after the latch edge that sets it,
+# within 12 nA of a reading 100 ns later.
+CELL_TIMING = dict(hold=121e-9, window=50e-9, reltol=1e-5, step=12e-9, bypass=0)
+STAIRCASE_TIMING = dict(hold=121e-9, window=50e-9, reltol=1e-5, step=12e-9, bypass=0)
 
 # Pass 1 holds each pair of cells on the lines for 250 ns, because after a pair of single cells
 # reached the lines their difference settled within 20 nA in 200 ns. At reltol 1e-4 the line
 # currents wandered by up to 190 nA from one pair to the next; at 1e-5 every cell came within
-# 15 nA of its pass 1b reading, for the same CPU time.
-SEARCH_TIMING = dict(reltol=1e-5)
+# 15 nA of its pass 1b reading, for the same CPU time. Passes 1 and 3 keep device bypass and a 4 ns
+# step ceiling, because at 12 ns their line readings moved by up to 38 nA and 46 nA with or without
+# bypass, while bypass moved them by 5 nA at most.
+SEARCH_TIMING = dict(reltol=1e-5, step=4e-9, bypass=1)
 LINE_HOLD = 250e-9
 
 # Pass 3 reads differences of a few hundred nA out of 64 uA to 512 uA, which reltol 1e-4 put
 # 14 nA to 30 nA away from the value at 3e-6 and 1e-5 within 5 nA.
-DECISION_TIMING = dict(reltol=1e-5)
+DECISION_TIMING = dict(reltol=1e-5, step=4e-9, bypass=1)
 
 # Pass 3 runs cal_sequencer in d_cosim on a 100 MHz clock of its own. The sequencer latches the
 # ranking state and rests for 1.55 us, so its first decision starts within SEQUENCER_START, and
@@ -310,7 +313,7 @@ def first_level_nodesets(first_levels, vdd):
     return "\n".join(lines) + "\n"
 
 
-def deck(header, netlist, stop, saves, reltol):
+def deck(header, netlist, stop, saves, timing):
     return "\n".join([
         "function bench pass",
         f".include {header}",
@@ -318,10 +321,10 @@ def deck(header, netlist, stop, saves, reltol):
         f".include {ROOT / 'spice' / 'dac_core.spice'}",
         ".include circuit.sp",
         ".include logic.sp",
-        f".options reltol={reltol:g} abstol=1e-12 vntol=1e-6 chgtol=1e-12 klu bypass=1",
+        f".options reltol={timing['reltol']:g} abstol=1e-12 vntol=1e-6 chgtol=1e-12 klu bypass={timing['bypass']}",
         ".control",
         "save " + " ".join(saves),
-        f"tran 1n {stop:.12e} 0 4n",
+        f"tran 1n {stop:.12e} 0 {timing['step']:g}",
         "wrdata record.txt " + " ".join(saves),
         "rusage all",
         ".endc",
@@ -380,7 +383,7 @@ def launch_pass(folder, header, netlist, clock, logic, stop, saves, timing, spic
     (folder / "record.txt").unlink(missing_ok=True)
     (folder / "circuit.sp").write_text(circuit(clock))
     (folder / "logic.sp").write_text(logic)
-    (folder / "pass.sp").write_text(deck(header, netlist, stop, saves, timing["reltol"]))
+    (folder / "pass.sp").write_text(deck(header, netlist, stop, saves, timing))
     (folder / ".spiceinit").write_text(spice_init)
     log = open(folder / "pass.log", "w")
     return subprocess.Popen(["ngspice", "-b", "pass.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)

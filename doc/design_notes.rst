@@ -90,6 +90,24 @@ fifth, but at ss_cold the pass 1b cells read 84 ppm to 120 ppm low on average an
 to 0.13 and 0.20 LSB, so both holds stay at 221 ns. A truncation tolerance of 20 in place of 7 cut
 the points of pass 2 by a fifth and moved its readings by up to 0.09 LSB, so it was not kept.
 
+The agreement at ss_cold then moved between 0.05 and 0.17 LSB as the step ceiling of pass 2 went
+from 2 ns to 4 ns and 12 ns, and the staircase readings moved by up to 280 nA in either direction.
+The cause was ngspice's device bypass, which keeps a device's last current while its terminal
+voltages move less than the tolerances, so the cells kept slightly stale currents while the bias
+lines settled. It was also the cause of the 100 ppm scatter put down to reltol 1e-5 above. Without
+bypass the pass 2 readings at 4 ns and 12 ns ceilings agree within 2 nA, reltol 1e-5 reads within
+10 nA of 3e-6, and the agreement of ss_cold sample 1 came to 0.02 LSB. An iteration costs about a
+fifth more without bypass, but with the 12 ns ceiling and reltol 1e-5 pass 2 took 359 s against
+449 s for the old settings on the same machine. Gear integration with bypass took pass 2 from 5070
+to 6121 points and was not kept.
+
+With the scatter gone the tail of a step shows plainly. After 16 cells switch at ss_cold the output
+sits 87 nA above its final value 5 ns after the latch edge, 17 nA at 60 ns and 4 nA at 100 ns.
+Passes 1b and 2 now hold each code 121 ns and read it 50 ns to 100 ns after its latch edge, within
+12 nA of a reading 100 ns later, and the agreement of ss_cold sample 1 was 0.027 LSB. Passes 1 and
+3 read the calibration lines, which moved by up to 38 nA and 46 nA at a 12 ns ceiling with or
+without bypass, so they keep bypass and the 4 ns ceiling.
+
 The settle deck also started with its latches at random and spent 100 ns before its first step.
 With a nodeset at code 511 the first step comes after three clock cycles and the run ends at 120 ns
 in place of 190 ns. At tt the settling came to 1.091 ns and 1.039 ns and the glitch to 0.220 pV s
@@ -169,6 +187,11 @@ The CI run of commit 64d973a, with nothing else on the machine, took 43.9 minute
 and 288 CPU minutes. The function bench took 154 of the 287 summed minutes, with pass 3 about a
 minute longer than before because the sequencer rests 1.5 us and clocks the ranking state in six
 pulses. At 288 CPU minutes two cores would need about 144 minutes, so CI time is still open.
+
+In that run the six function runs started 8 to 10 minutes into dac.toml and ran 26 minutes each,
+and for their last 17 minutes two of the eight cores stood idle, while crossings.toml had run
+alone for 4.8 minutes before it. The other configurations now run beside dac.toml on a quarter of
+the cores, and each configuration's log is printed once all have ended.
 
 Cost of the comparator decks
 ----------------------------

@@ -92,7 +92,7 @@ def test_pwl_refuses_times_that_do_not_increase(points):
 
 
 def late_staircase():
-    steps = [(FIXED_MAP, 33 * k) for k in range(32)] * 3
+    steps = [(FIXED_MAP, 33 * k) for k in range(32)] * 5
     return function.conversion_steps(steps, function.STAIRCASE_TIMING)
 
 
