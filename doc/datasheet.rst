@@ -194,7 +194,7 @@ The plot is drawn by layout/plot_layout.py from the GDS.
 Results
 -------
 
-The figures below come from one clean-clone CI run of commit 64d973a, `signoff run` on each
+The figures below come from one clean-clone CI run of commit 4a5f3a7, `signoff run` on each
 configuration in signoff/. In the converter benches the MSB array is the netlist extracted from its
 layout, with wiring capacitance, and every other block is its transistor schematic with junction
 areas and the estimated wires and ground network of dac_core. The bias bench alone uses the array's
@@ -232,12 +232,12 @@ schematic.
      - 8
      - 1.09
      - 1.43
-     - 0.92
+     - 0.93
    * - glitch (pV s), worst of -40 C and 85 C
      - 1.5
-     - 0.25
-     - 0.36
-     - 0.19
+     - 0.23
+     - 0.38
+     - 0.18
    * - power (mW)
      - 10
      - 6.57
@@ -245,9 +245,9 @@ schematic.
      - not run
    * - agreement (LSB), 2 samples
      - 0.25
-     - 0.072 and 0.096
-     - 0.049 and 0.055
-     - 0.037 and 0.048
+     - 0.027 and 0.048
+     - 0.027 and 0.020
+     - 0.028 and 0.032
    * - cmp_pairs, 2 samples
      - 0
      - 0 and 0
@@ -278,8 +278,8 @@ The comparator bench no longer searches for the offset. The model bench measures
 comparators at each size (see Error model), and benches/comparator_offset.sp, run by `make
 comparator-offset` at tt over ten samples, found sigmas of 38.6 nA at one unit and 38.4 nA at eight,
 against design targets of 50 nA and 200 nA. In pass 3 of the function bench, which cal_sequencer
-drives through d_cosim, every firm pair of the six runs was decided correctly, 7.8 nA to 145.5 nA
-clear of the sign of its measured difference. The logic bench ran 344 cases, 263 searches, 61 code
+drives through d_cosim, every firm pair of the six runs was decided correctly, and the smallest
+measured difference of each run lay 7.8 nA to 145.5 nA above its 500 nA floor. The logic bench ran 344 cases, 263 searches, 61 code
 maps and 20 runs of dac_digital, with no failure, and the reset test found no unknown output.
 
 signoff/dac_msb_array.toml found no DRC error in the kit's KLayout deck or in Magic's full rules, an
@@ -333,7 +333,7 @@ dac_msb_array is drawn, 157.2 um by 133.2 um (20,939 um2) with its dummies.
      - 2,700
      - 338
 
-The power bench of the CI run of commit 64d973a splits the 6.57 mW at tt, with codes alternating between 0 and
+The power bench of the CI run of commit 4a5f3a7 splits the 6.57 mW at tt, with codes alternating between 0 and
 1023 at 100 MS/s, as below. The replica cells and their mirror cost 28% of the power to make the
 LSB gain follow the MSB unit (R25).
 
@@ -474,7 +474,7 @@ Crossed corners
 ---------------
 
 signoff/crossings.toml runs the short benches at six corners that cross process, supply, temperature
-and passives. Every row was met in the CI run of commit 64d973a, with the worst figures below.
+and passives. Every row was met in the CI run of commit 4a5f3a7, with the worst figures below.
 
 .. list-table::
    :header-rows: 1
@@ -514,7 +514,7 @@ and passives. Every row was met in the CI run of commit 64d973a, with the worst 
      - 1.08 (ss_cold_passive_low)
    * - glitch (pV s)
      - 1.5
-     - 0.40 (ss_hot_low)
+     - 0.36 (ss_hot_low)
    * - lsb_gain (%)
      - -0.1 to 0.1
      - -0.096 (ss_cold_passive_low)
@@ -532,11 +532,14 @@ other blocks met their rows at every crossing before and after.
 Simulation cost
 ---------------
 
-The time of each bench in the CI run of commit 64d973a is given below, summed over its runs from
-the moment each deck was written to the end of its last file, while eight runs shared eight cores
-and nothing else ran on the machine. The function bench prints the CPU time of each pass, 2.3 min
-to 2.6 min for pass 1, 8.7 min to 9.8 min for pass 1b, 7.1 min to 7.9 min for pass 2 and 6.0 min
-to 6.4 min for pass 3 in that run.
+The time of each bench in the CI run of commit 4a5f3a7 is given below, summed over its runs from
+the moment each deck was written to the end of its last file. dac.toml ran on all eight cores and
+the other configurations beside it on two, so up to ten runs shared eight cores, nothing else ran on
+the machine, and a run's time there is longer than its CPU time. The last column comes from the
+run of the same commit held to two cores, where three runs shared two cores until crossings.toml
+and dac_msb_array.toml ended, and two after. The function bench prints the CPU time of each pass.
+On eight cores pass 1 took 2.4 min to 2.6 min, pass 1b 6.5 min to 7.0 min, pass 2 4.8 min to
+5.3 min and pass 3 5.2 min to 5.8 min, 19.0 to 20.4 CPU minutes a run.
 
 .. list-table::
    :header-rows: 1
@@ -544,92 +547,111 @@ to 6.4 min for pass 3 in that run.
    * - Configuration
      - Bench
      - Runs
-     - Summed time
-     - Longest run
+     - Summed time, eight cores
+     - Longest run, eight cores
+     - Summed time, two cores
    * - crossings
      - bias
      - 6
-     - 1.9 min
-     - 0.4 min
+     - 2.4 min
+     - 0.6 min
+     - 6.8 min
    * - crossings
      - comparator
      - 12
-     - 11.6 min
-     - 1.9 min
+     - 14.2 min
+     - 2.5 min
+     - 21.5 min
    * - crossings
      - comparator_noise
      - 6
-     - 3.3 min
-     - 1.5 min
+     - 4.9 min
+     - 2.1 min
+     - 6.8 min
    * - crossings
      - full_scale
      - 6
-     - 4.9 min
-     - 1.0 min
+     - 6.4 min
+     - 1.4 min
+     - 12.0 min
    * - crossings
      - settle
      - 6
-     - 13.6 min
-     - 2.5 min
+     - 17.5 min
+     - 3.1 min
+     - 25.9 min
    * - dac
      - bias
      - 3
-     - 3.2 min
-     - 1.1 min
+     - 4.4 min
+     - 1.5 min
+     - 2.0 min
    * - dac
      - comparator
      - 30
-     - 55.8 min
-     - 2.2 min
+     - 70.0 min
+     - 2.8 min
+     - 53.2 min
    * - dac
      - comparator_noise
      - 3
-     - 2.2 min
-     - 0.8 min
+     - 3.0 min
+     - 1.1 min
+     - 3.9 min
    * - dac
      - dead_cell
      - 3
-     - 7.6 min
-     - 2.7 min
+     - 7.5 min
+     - 2.8 min
+     - 3.9 min
    * - dac
      - driver_timing
      - 6
-     - 2.1 min
-     - 0.4 min
+     - 2.5 min
+     - 0.5 min
+     - 1.2 min
    * - dac
      - full_scale
      - 3
-     - 2.3 min
-     - 0.9 min
+     - 4.0 min
+     - 1.5 min
+     - 2.9 min
    * - dac
      - function
      - 6
-     - 154.2 min
-     - 26.5 min
+     - 131.4 min
+     - 23.0 min
+     - 85.1 min
    * - dac
      - logic
      - 1
-     - 1.2 min
-     - 1.2 min
+     - 1.6 min
+     - 1.6 min
+     - 1.3 min
    * - dac
      - power
      - 1
-     - 4.9 min
-     - 4.9 min
+     - 6.6 min
+     - 6.6 min
+     - 3.5 min
    * - dac
      - settle
      - 6
-     - 17.6 min
-     - 3.2 min
+     - 19.3 min
+     - 3.8 min
+     - 15.8 min
    * - dac_msb_array
      - msb_array
      - 3
-     - 0.2 min
+     - 0.4 min
      - 0.1 min
+     - 1.8 min
 
-The whole CI run took 43.9 minutes on eight cores and 288 CPU minutes, against the 30 minutes
-aimed at. At that CPU time two cores would take about 144 minutes, over the 120 allowed, though
-fewer runs sharing the memory would take less CPU: a comparator run took 65 s on an idle machine
-against about 1.9 minutes here. No run on two cores was made, so the time on two cores is not
-known. The function bench is 154 of the 287 summed minutes. The model bench (about 10 CPU minutes
-a run, twelve runs with its fault) and the OpenROAD flow (about 56 CPU minutes) run outside CI.
+The whole CI run took 36.3 minutes on eight cores, against the 30 minutes aimed at. The six
+function runs started 10 to 13 minutes into dac.toml, after its 30 comparator runs, and each ran 22
+to 23 minutes. A second clean-clone CI run of the same commit, held to two cores with taskset, took
+90.2 minutes and 177 CPU minutes, under the 100 minutes aimed at and the 120 allowed, and gave the
+same figures and verdicts. Its function runs counted 13.6 to 15.1 CPU minutes each against 19.0 to
+20.4 on eight cores, where eight runs of about 1.8 GB each share one 8 MB cache and the memory.
+The model bench (about 10 CPU minutes a run, twelve runs with its fault) and the OpenROAD flow
+(about 56 CPU minutes) run outside CI.

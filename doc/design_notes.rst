@@ -90,8 +90,9 @@ fifth, but at ss_cold the pass 1b cells read 84 ppm to 120 ppm low on average an
 to 0.13 and 0.20 LSB, so both holds stay at 221 ns. A truncation tolerance of 20 in place of 7 cut
 the points of pass 2 by a fifth and moved its readings by up to 0.09 LSB, so it was not kept.
 
-The agreement at ss_cold then moved between 0.05 and 0.17 LSB as the step ceiling of pass 2 went
-from 2 ns to 4 ns and 12 ns, and the staircase readings moved by up to 280 nA in either direction.
+With those settings the agreement at ss_cold moved between 0.05 and 0.17 LSB as the step ceiling
+of pass 2 went from 2 ns to 4 ns and 12 ns, and the staircase readings moved by up to 280 nA in
+either direction.
 The cause was ngspice's device bypass, which keeps a device's last current while its terminal
 voltages move less than the tolerances, so the cells kept slightly stale currents while the bias
 lines settled. It was also the cause of the 100 ppm scatter put down to reltol 1e-5 above. Without
@@ -132,6 +133,10 @@ that to 20 s, but at 85 C Newton then failed as well and the run started at code
 keep theirs. Newton converged in 54 iterations only with nodesets on the comparator and the bias
 together, about a hundred nodes, which cost more than they saved, and an .ic on M1 of each latch
 held code 511 at -40 C but took 115 s.
+
+The function passes met the same fallback in 7 of the 12 passes of tt, ss_cold and ff_hot sample 1
+in the CI run of commit 4a5f3a7. Each of them starts with every data input low, which is also where
+gmin stepping leaves the masters, so every pass started in its first state either way.
 
 A step ceiling of 0.2 ns or none in place of 0.1 ns cut the points of a run to 1217 or 878, but
 moved the settling at tt and -40 C from 1.091 ns to 1.106 ns and 1.113 ns, away from the 1.055 ns of
@@ -192,6 +197,16 @@ In that run the six function runs started 8 to 10 minutes into dac.toml and ran 
 and for their last 17 minutes two of the eight cores stood idle, while crossings.toml had run
 alone for 4.8 minutes before it. The other configurations now run beside dac.toml on a quarter of
 the cores, and each configuration's log is printed once all have ended.
+
+The CI run of commit 4a5f3a7, with passes 1b and 2 read without bypass and the configurations side
+by side, took 36.3 minutes on eight cores. Its function runs counted 19.0 to 20.4 CPU minutes each
+by their own prints and ran 22 to 23 minutes, starting 10 to 13 minutes into dac.toml after its 30
+comparator runs. The same commit held to two cores with taskset took 90.2 minutes and 177 CPU
+minutes, with every figure in values.csv the same, and its function runs counted 13.6 to 15.1 CPU
+minutes. Eight runs of about 1.8 GB each share one 8 MB cache and the memory, and a run on eight
+cores costs 1.35 to 1.45 times its CPU time on two, so at this CPU time the eight-core run cannot
+take much less than 31 minutes. The comparator runs that come before the function runs in the rows' order and pass 3 are
+the next places to cut.
 
 Cost of the comparator decks
 ----------------------------

@@ -29,7 +29,7 @@ netlist, while the other blocks are still transistor schematics.
 ## Results
 
 The transistor and logic figures below come from one clean-clone CI run (`bash .ci/run`, which runs
-`signoff run` on each configuration in signoff/) of commit 64d973a. In the converter benches the MSB
+`signoff run` on each configuration in signoff/) of commit 4a5f3a7. In the converter benches the MSB
 array is the netlist extracted from its layout by Magic, with wiring capacitance, and every other
 block is its transistor schematic with junction areas and the estimated wires and ground network of
 spice/dac_core.spice. The locked corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C) and ff_hot
@@ -42,10 +42,10 @@ flow run outside CI, and their figures name their own runs.
 | cmp_unit, cmp_group | consistent in both orders | 1 in all 30 runs | CI, three corners, 10 samples, extracted array |
 | cmp_noise_unit | at most 166.6 nA | 19.6 to 22.5 nA | CI, three corners, estimate from .noise |
 | cmp_noise_group | at most 666.6 nA | 54.1 to 62.2 nA | CI, three corners, estimate from .noise |
-| settle | at most 8 ns | 0.91 to 1.43 ns | CI, three corners at -40 C and 85 C, extracted array |
+| settle | at most 8 ns | 0.92 to 1.43 ns | CI, three corners at -40 C and 85 C, extracted array |
 | power | at most 10 mW | 6.57 mW | CI, tt, extracted array |
-| function_tt | at most 0.25 LSB | 0.072 and 0.096 LSB | CI, tt, 2 samples, extracted array against the model |
-| agreement | at most 0.25 LSB | 0.037 to 0.096 LSB | CI, three corners, 2 samples, extracted array against the model |
+| function_tt | at most 0.25 LSB | 0.027 and 0.048 LSB | CI, tt, 2 samples, extracted array against the model |
+| agreement | at most 0.25 LSB | 0.020 to 0.048 LSB | CI, three corners, 2 samples, extracted array against the model |
 | cmp_pairs | 0 errors | 0 in all 6 runs, margins 7.8 to 145.5 nA | CI, three corners, 2 samples, extracted array, pass 3 run by cal_sequencer in d_cosim |
 | logic_bench, logic_cases | 0 failures, at least 200 cases | 0 failures in 344 cases | CI, RTL against the Python model |
 | reset | 0 unknown outputs | 0 | CI, Icarus reset test of dac_digital |
@@ -57,7 +57,7 @@ Rows of the project's own hold the findings of the design review at the same cor
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
-| glitch | at most 1.5 pV s | 0.15 to 0.36 pV s | CI, three corners at -40 C and 85 C, extracted array |
+| glitch | at most 1.5 pV s | 0.10 to 0.38 pV s | CI, three corners at -40 C and 85 C, extracted array |
 | lsb_gain | -0.1% to 0.1% | -0.096% to 0.080% | CI, three corners, schematic |
 | row_ground_spread | at most 500 uV | 36 uV | CI, three corners, schematic with dac_core's ground network |
 | cmp_margin_mirror, cascode, follower, chopper | at least 50 mV each | 84, 54, 70 and 55 mV at their worst | CI, three corners, 10 samples, extracted array |
@@ -69,7 +69,7 @@ Rows of the project's own hold the findings of the design review at the same cor
 
 ![staircase](doc/staircase.png)
 
-The plot shows the 32-code staircase of tt sample 1 from the CI run of commit bc83a75, measured on
+The plot shows the 32-code staircase of tt sample 1 from the CI run of commit 4a5f3a7, measured on
 the whole circuit in pass 2 of the function bench and predicted by the model from the pass 1b currents.
 `make run` writes the same plot.
 
