@@ -46,21 +46,28 @@ FIRST_STEP = 0.5e-6
 # agree within 2 nA, and at reltol 1e-5 within 10 nA of 3e-6. A step of 16 cells settles to within
 # 4 nA in 100 ns at ss_cold, and each code is read 50 ns to 100 ns after the latch edge that sets it,
 # within 12 nA of a reading 100 ns later.
-CELL_TIMING = dict(hold=121e-9, window=50e-9, reltol=1e-5, step=12e-9, bypass=0)
-STAIRCASE_TIMING = dict(hold=121e-9, window=50e-9, reltol=1e-5, step=12e-9, bypass=0)
+CELL_TIMING = dict(hold=121e-9, window=50e-9, reltol=1e-5, step=12e-9, bypass=0, xmu=0.5)
+STAIRCASE_TIMING = dict(hold=121e-9, window=50e-9, reltol=1e-5, step=12e-9, bypass=0, xmu=0.5)
 
+# Passes 1 and 3 set xmu to 0.4, because the calibration wires settle in 1.5 ps (5 ohm into 300 fF)
+# and the plain trapezoidal rule leaves such a node ringing from one point to the next with almost
+# no decay. The line currents then alternated by up to 7.6 uA, and the window average took up to
+# 20 nA in pass 1 and 74 nA in pass 3 from where its ends fell between the points.
+#
 # Pass 1 holds each pair of cells on the lines for 250 ns, because after a pair of single cells
-# reached the lines their difference settled within 20 nA in 200 ns. At reltol 1e-4 the line
-# currents wandered by up to 190 nA from one pair to the next; at 1e-5 every cell came within
-# 15 nA of its pass 1b reading, for the same CPU time. Passes 1 and 3 keep device bypass and a 4 ns
-# step ceiling, because at 12 ns their line readings moved by up to 38 nA and 46 nA with or without
-# bypass, while bypass moved them by 5 nA at most.
-SEARCH_TIMING = dict(reltol=1e-5, step=4e-9, bypass=1)
+# reached the lines their difference settled within 20 nA in 200 ns. It runs without device bypass,
+# because bypass moved both lines together by up to 11 nA from one step ceiling to another. With
+# xmu 0.4, a 25 ns ceiling and reltol 3e-5 the readings came within 0.1 nA of a run at 4 ns and
+# 1e-5 under the plain rule, read over whole steps.
+SEARCH_TIMING = dict(reltol=3e-5, step=25e-9, bypass=0, xmu=0.4)
 LINE_HOLD = 250e-9
 
-# Pass 3 reads differences of a few hundred nA out of 64 uA to 512 uA, which reltol 1e-4 put
-# 14 nA to 30 nA away from the value at 3e-6 and 1e-5 within 5 nA.
-DECISION_TIMING = dict(reltol=1e-5, step=4e-9, bypass=1)
+# Pass 3 reads only differences of a few hundred nA out of 64 uA to 512 uA. It keeps bypass, which
+# moves both lines of a pair together, and at reltol 3e-5 every difference came within 0.4 nA of a
+# run at 1e-5 under the plain rule, read over whole steps. The step ceiling stays below the 5 ns of
+# time reversal that the bench accepts, because Icarus runs ahead by up to a whole step when ngspice
+# rejects a step over one of its edges.
+DECISION_TIMING = dict(reltol=3e-5, step=4e-9, bypass=1, xmu=0.4)
 
 # Pass 3 runs cal_sequencer in d_cosim on a 100 MHz clock of its own. The sequencer latches the
 # ranking state and rests for 1.55 us, so its first decision starts within SEQUENCER_START, and
@@ -321,7 +328,8 @@ def deck(header, netlist, stop, saves, timing):
         f".include {ROOT / 'spice' / 'dac_core.spice'}",
         ".include circuit.sp",
         ".include logic.sp",
-        f".options reltol={timing['reltol']:g} abstol=1e-12 vntol=1e-6 chgtol=1e-12 klu bypass={timing['bypass']}",
+        f".options reltol={timing['reltol']:g} abstol=1e-12 vntol=1e-6 chgtol=1e-12 klu bypass={timing['bypass']} "
+        f"xmu={timing['xmu']:g}",
         ".control",
         "save " + " ".join(saves),
         f"tran 1n {stop:.12e} 0 {timing['step']:g}",

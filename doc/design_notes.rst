@@ -208,6 +208,89 @@ cores costs 1.35 to 1.45 times its CPU time on two, so at this CPU time the eigh
 take much less than 31 minutes. The comparator runs that come before the function runs in the rows' order and pass 3 are
 the next places to cut.
 
+Line readings of passes 1 and 3
+-------------------------------
+
+At a 12 ns step ceiling the line readings of passes 1 and 3 had moved by up to 38 nA and 46 nA, so
+both passes kept 4 ns. The records show two causes, both in the solver.
+
+Rcala_wire and Rcalb_wire (5 ohm) with Ccala_wire and Ccalb_wire (300 fF) settle in 1.5 ps. The
+trapezoidal rule leaves such a node ringing from one point to the next with almost no decay, so in
+the reading windows of tt sample 1 at 4 ns the wire currents alternated by up to 2.2 uA peak to peak
+in pass 1 and 7.6 uA in pass 3 (1.7 uA and 5.9 uA at ss_cold sample 1). The mean of two neighbouring
+points is still the mean current over their step, because the rule integrates each capacitor's charge
+exactly, but the window average interpolates between the points around each end of the window and
+takes in part of the alternation there. Read as the mean over whole steps, the same records put the
+line currents up to 20 nA (pass 1) and 74 nA (pass 3) away from the bench's readings at tt, and 16 nA
+and 8 nA at ss_cold sample 1. The printed pair differences carried up to 10.8 nA of it. Pair 1 of
+tt sample 1 read 545.4 nA, and 534.6 nA over whole steps.
+
+Device bypass moved both lines of a pass 1 pair together. Read over whole steps, pass 1 at 12 ns and
+at 4 ns differed by up to 11.5 nA with bypass and by 0.01 nA without it, while the difference of the
+two lines moved by 0.1 nA at most. The 4 ns runs with bypass sat 5.2 nA and 8.8 nA away from runs
+without it in the two tt samples, and 10.8 nA and 13.4 nA in the two ss_cold samples.
+
+The attempts on pass 1 of tt sample 1 were compared with a run without bypass at 4 ns and reltol
+1e-5, read over whole steps. Without bypass the plain rule at 25 ns and 50 ns took 2895 and 2691
+transient iterations against 5876 and read within 0.05 nA over whole steps. Gear at 25 ns and 50 ns
+took 3294 and 3151 and read within 0.08 nA through the bench's own window average, which the ringing
+no longer reaches. xmu 0.45 at 50 ns took 2749 and read 2.5 nA away, because a window then held two
+or three points before the ringing had died, and xmu 0.45 and 0.4 at 25 ns took 2942 and 2914 and
+read within 0.36 nA and 0.05 nA. With xmu 0.4 at 25 ns, reltol 3e-5 and 1e-4 took 2341 and 2049
+iterations and read within 0.06 nA and 0.17 nA. With bypass, xmu 0.45 at 4 ns moved both lines by
+up to 45 nA against the plain rule with bypass, so bypass stays off in pass 1.
+
+In pass 3 the mean over whole steps failed at a 50 ns ceiling. The last step of a window ran past the
+release, where the ringing stopped, and one difference moved by 145 nA. Gear at 25 ns cut the
+iterations only from 18332 to 16423, with 826 rejected points against 571. At ceilings of 25 ns and
+50 ns Icarus ran up to 7.3 ns and 19.7 ns ahead of ngspice at the sequencer's edges, because a
+rejected step over an edge of d_cosim takes the analog time back by up to the step. The bench accepts
+5 ns, so pass 3 keeps its 4 ns ceiling. At 4 ns with xmu 0.4 and bypass, reltol 3e-5 and 1e-4 took
+13316 and 11573 iterations, and every order's difference stayed within 0.15 nA and 0.65 nA of the
+run without bypass, with the same answers. Bypass moved the two lines of each order together by up
+to 97 nA and 132 nA. Reltol 1e-4 was not kept, because the model bench's comparator decks showed that
+bypass at 1e-4 scatters a decision by about 10 nA at one unit.
+
+Pass 1 now runs without bypass with xmu 0.4, a 25 ns ceiling and reltol 3e-5. Pass 3 keeps bypass
+and the 4 ns ceiling and runs with xmu 0.4 and reltol 3e-5. Both keep the bench's window average.
+The current and the new pass ran side by side on a machine shared with other work. The table gives
+their CPU seconds from rusage and the largest change read over whole steps, for pass 1 against a
+run without bypass at 4 ns and reltol 1e-5, and for pass 3 against the difference of each order in
+the current record.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Pass 1 CPU (s)
+     - Pass 1 reading (nA)
+     - Pass 3 CPU (s)
+     - Pass 3 difference (nA)
+   * - tt sample 1
+     - 94.2 to 53.8
+     - 0.06
+     - 342.8 to 262.6
+     - 0.15
+   * - ss_cold sample 1
+     - 112.5 to 67.5
+     - 0.05
+     - 334.6 to 256.1
+     - 0.33
+
+The transient iterations fell from 5876 to 2341 and from 6001 to 2417 in pass 1, and from 18332 to
+13316 and from 18412 to 13491 in pass 3. Pass 3 is therefore 23% cheaper, short of the third aimed
+at, and about 2250 of its points still come from the 4 ns ceiling. In the second samples of tt and
+ss_cold, run without the current pass beside them, pass 1 read within 0.06 nA and 0.05 nA and pass 3
+within 0.10 nA and 0.26 nA on the same terms. The current pass 3 records serve as reference, because
+bypass leaves their differences within 0.05 nA of a run without it.
+
+Every pass 3 answer was the same as in the current bench, and no pass 3 log held a time reversal
+above 1.7 ns. Against the readings that the current bench prints, the pass 1 readings move by up to
+25 nA and the pair differences by up to 10.6 nA in the four samples, which is the error of the
+current readings. Passes 1b and 2 ring as well on OUTP, whose 50 ohm load and 2 pF settle in 100 ps. Their
+readings over whole steps lie within 2.2 nA and 8.9 nA of the window averages, against currents of
+64 uA and up to 2 mA, and both passes were left as they are.
+
 Cost of the comparator decks
 ----------------------------
 

@@ -216,6 +216,19 @@ def test_line_currents_keep_the_order_of_the_lines():
     assert [current for pair in currents for current in pair] == pytest.approx([64.5e-6, 63.5e-6] * 2)
 
 
+@pytest.mark.parametrize("timing", [function.SEARCH_TIMING, function.DECISION_TIMING])
+def test_the_line_passes_damp_the_ringing_of_the_wires(timing):
+    text = function.deck("header.spice", "cells.spice", 1e-6, function.LINE_SAVES, timing)
+    options = next(line for line in text.splitlines() if line.startswith(".options"))
+    assert timing["xmu"] < 0.5
+    assert f"xmu={timing['xmu']:g}" in options.split()
+
+
+@pytest.mark.parametrize("timing", [function.SEARCH_TIMING, function.DECISION_TIMING])
+def test_each_line_window_spans_three_steps_at_the_ceiling(timing):
+    assert function.LINE_WINDOW >= 3 * timing["step"]
+
+
 # pass 3 logic in the simulator
 
 def wrapper_output_bits():
