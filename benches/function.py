@@ -56,7 +56,7 @@ STAIRCASE_TIMING = dict(hold=121e-9, window=50e-9, reltol=1e-5, step=12e-9, bypa
 #
 # Pass 1 holds each pair of cells on the lines for 250 ns, because after a pair of single cells
 # reached the lines their difference settled within 20 nA in 200 ns. It runs without device bypass,
-# because bypass moved both lines together by up to 11 nA from one step ceiling to another. With
+# because bypass moved both lines together by up to 14 nA from one step ceiling to another. With
 # xmu 0.4, a 25 ns ceiling and reltol 3e-5 the readings came within 0.1 nA of a run at 4 ns and
 # 1e-5 under the plain rule, read over whole steps.
 SEARCH_TIMING = dict(reltol=3e-5, step=25e-9, bypass=0, xmu=0.4)

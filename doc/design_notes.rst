@@ -226,7 +226,7 @@ and 8 nA at ss_cold sample 1. The printed pair differences carried up to 10.8 nA
 tt sample 1 read 545.4 nA, and 534.6 nA over whole steps.
 
 Device bypass moved both lines of a pass 1 pair together. Read over whole steps, pass 1 at 12 ns and
-at 4 ns differed by up to 11.5 nA with bypass and by 0.01 nA without it, while the difference of the
+at 4 ns differed by up to 14.0 nA with bypass and by 0.01 nA without it, while the difference of the
 two lines moved by 0.1 nA at most. The 4 ns runs with bypass sat 5.2 nA and 8.8 nA away from runs
 without it in the two tt samples, and 10.8 nA and 13.4 nA in the two ss_cold samples.
 
@@ -253,10 +253,10 @@ bypass at 1e-4 scatters a decision by about 10 nA at one unit.
 
 Pass 1 now runs without bypass with xmu 0.4, a 25 ns ceiling and reltol 3e-5. Pass 3 keeps bypass
 and the 4 ns ceiling and runs with xmu 0.4 and reltol 3e-5. Both keep the bench's window average.
-The current and the new pass ran side by side on a machine shared with other work. The table gives
-their CPU seconds from rusage and the largest change read over whole steps, for pass 1 against a
-run without bypass at 4 ns and reltol 1e-5, and for pass 3 against the difference of each order in
-the current record.
+The former and the new settings ran side by side on a machine shared with other work. The table
+gives their CPU seconds from rusage and the largest change read over whole steps, for pass 1 against
+a run without bypass at 4 ns and reltol 1e-5, and for pass 3 against the difference of each order
+in the former record.
 
 .. list-table::
    :header-rows: 1
@@ -278,16 +278,27 @@ the current record.
      - 0.33
 
 The transient iterations fell from 5876 to 2341 and from 6001 to 2417 in pass 1, and from 18332 to
-13316 and from 18412 to 13491 in pass 3. Pass 3 is therefore 23% cheaper, short of the third aimed
-at, and about 2250 of its points still come from the 4 ns ceiling. In the second samples of tt and
-ss_cold, run without the current pass beside them, pass 1 read within 0.06 nA and 0.05 nA and pass 3
-within 0.10 nA and 0.26 nA on the same terms. The current pass 3 records serve as reference, because
-bypass leaves their differences within 0.05 nA of a run without it.
+13316 and from 18412 to 13491 in pass 3. A second pair at tt sample 1 took 93.9 s and 53.4 s for
+pass 1 and 323.3 s and 242.2 s for pass 3. Pass 1 therefore costs 40% to 43% less and pass 3 23%
+to 25% less, short of the third aimed at, and about 2250 of the points of pass 3 still come from the
+4 ns ceiling. In the second samples of tt and
+ss_cold, run without the former settings beside them, pass 1 read within 0.06 nA and 0.05 nA and
+pass 3 within 0.10 nA and 0.26 nA on the same terms. The former pass 3 records serve as reference,
+because bypass leaves their differences within 0.05 nA of a run without it.
 
-Every pass 3 answer was the same as in the current bench, and no pass 3 log held a time reversal
-above 1.7 ns. Against the readings that the current bench prints, the pass 1 readings move by up to
-25 nA and the pair differences by up to 10.6 nA in the four samples, which is the error of the
-current readings. Passes 1b and 2 ring as well on OUTP, whose 50 ohm load and 2 pF settle in 100 ps. Their
+On the same pairs every pass 3 answer stayed as it was, and no pass 3 log held a time reversal above
+1.7 ns. Against the readings that the former settings printed, the pass 1 readings move by up to
+25 nA and the pair differences by up to 10.6 nA in the four samples, which is the error that those
+readings carried.
+
+A run of the bench at tt on both samples met its rows. The new pass 1 readings changed the map of
+the search in both samples, so pass 3 judged other firm pairs, and as the bench takes the firm pairs
+nearest the floor, the smallest pair margin came to 1.9 nA in both against 45.4 nA and 145.5 nA. The
+agreement came to 0.026 and 0.048 LSB against 0.027 and 0.048 LSB. The bench printed 66.8 s and
+73.0 s for pass 1 and 239.4 s and 235.1 s for pass 3 on the shared machine, against 80.5 s, 89.5 s,
+251.0 s and 252.7 s with the former settings on an idle one.
+
+Passes 1b and 2 ring as well on OUTP, whose 50 ohm load and 2 pF settle in 100 ps. Their
 readings over whole steps lie within 2.2 nA and 8.9 nA of the window averages, against currents of
 64 uA and up to 2 mA, and both passes were left as they are.
 
