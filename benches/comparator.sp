@@ -223,18 +223,31 @@ RCB35 OFF CB35 500
 
 .control
 set num_threads=1
+
+* step ceiling of a decision
+* Truncation error holds every step of a decision below 100 ns, so the points fall at the
+* edges, and a lower ceiling only adds points in the quiet stretches between them.
 set tstep = 10n
-set tmax = 20n
+set tmax = 100n
 save v(q) v(calaa) v(cala) v(calb) v(xcmp.e1) v(xcmp.e2) vama#branch vamb#branch
+save @m.xcmp.xm1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcmp.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xcmp.xm2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcmp.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xcmp.xc1a.msky130_fd_pr__pfet_01v8[vds] @m.xcmp.xc1a.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xcmp.xc1b.msky130_fd_pr__pfet_01v8[vds] @m.xcmp.xc1b.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xcmp.xc2a.msky130_fd_pr__pfet_01v8[vds] @m.xcmp.xc2a.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xcmp.xc2b.msky130_fd_pr__pfet_01v8[vds] @m.xcmp.xc2b.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xcmp.xfsk.msky130_fd_pr__nfet_01v8[vds] @m.xcmp.xfsk.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xcmp.xfsp.msky130_fd_pr__nfet_01v8[vds] @m.xcmp.xfsp.msky130_fd_pr__nfet_01v8[vdsat]
 
 * logic high level, the supply of the corner
 set vhi = "$&supply"
 
 echo "size order target_a diff_a inject_cala inject_calb q_v d cala_min_v" > decisions.txt
 
-* Each size starts with the cells in reset, A on the diode side and no trim. That operating
-* point gives the margins of the first chop phase and the cells' difference in order 1, and
-* the second phase takes one more operating point with CHOP held high after every decision.
+* Each size starts with the cells in reset, A on the diode side and no trim. The headroom
+* ramp of that size starts from this operating point, so its first point gives the margins
+* of the first chop phase and the cells' difference in order 1. The second phase takes one
+* more operating point with CHOP held high after every decision.
 set worst_mirror = 10
 set worst_cascode = 10
 set worst_follower = 10
@@ -272,27 +285,50 @@ foreach phase 0 1
     alter v{$grp}bcb dc=$vhi
     alter iinja dc=0
     alter iinjb dc=0
-    op
 
-    * saturation margins, |Vds| less |Vdsat|
+    * headroom, with the array side of CALA pulled down until the cells lose current
+    * A slow ramp replaces a dc sweep, whose points each fall back to gmin stepping once the
+    * cells leave saturation. At 20 mV/us the line capacitance adds about 10 nA to the current
+    * read. The controls then return to the decision timing.
+    if $phase = 0
+      set first = "[0]"
+      alter @vrst[pwl] = [ 0 $vhi 1 $vhi ]
+      alter @vchop[pwl] = [ 0 0 1 0 ]
+      alter @vclk[pwl] = [ 0 0 1 0 ]
+      alter @vama[pwl] = [ 0 0 50e-6 1 ]
+      tran 1u 50u
+      wrdata headroom_{$size}.txt v(calaa) vama#branch
+      alter @vrst[pwl] = [ 0 $vhi 20e-9 $vhi 20.1e-9 0 ]
+      alter @vchop[pwl] = [ 0 0 145.1e-9 0 145.2e-9 $vhi 395.1e-9 $vhi 395.2e-9 0 ]
+      alter @vclk[pwl] = [ 0 0 520.1e-9 0 520.2e-9 $vhi ]
+      alter @vama[pwl] = [ 0 0 1 0 ]
+    else
+      set first = ""
+      op
+    end
+
+    * saturation margins, |Vds| less |Vdsat|, at the operating point
     * The chopper margin is 100 mV less the largest drop across a closed chopper switch, so a
-    * row at 50 mV holds each closed switch to a drop of 50 mV.
+    * row at 50 mV holds each closed switch to a drop of 50 mV. Each device quantity is read
+    * through v(), which takes the saved vector, because a bare @ name asks the device for its
+    * value at the last point of the ramp. The ramp's operating point is its first point, and
+    * an op plot holds one point, which ngspice refuses to index.
     let mirror = vector(2)
-    let mirror[0] = abs(@m.xcmp.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcmp.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    let mirror[1] = abs(@m.xcmp.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcmp.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let mirror[0] = abs(v(@m.xcmp.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]){$first}) - abs(v(@m.xcmp.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]){$first})
+    let mirror[1] = abs(v(@m.xcmp.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]){$first}) - abs(v(@m.xcmp.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]){$first})
     let cascode = vector(4)
-    let cascode[0] = abs(@m.xcmp.xc1a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcmp.xc1a.msky130_fd_pr__pfet_01v8[vdsat])
-    let cascode[1] = abs(@m.xcmp.xc1b.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcmp.xc1b.msky130_fd_pr__pfet_01v8[vdsat])
-    let cascode[2] = abs(@m.xcmp.xc2a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcmp.xc2a.msky130_fd_pr__pfet_01v8[vdsat])
-    let cascode[3] = abs(@m.xcmp.xc2b.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcmp.xc2b.msky130_fd_pr__pfet_01v8[vdsat])
+    let cascode[0] = abs(v(@m.xcmp.xc1a.msky130_fd_pr__pfet_01v8[vds]){$first}) - abs(v(@m.xcmp.xc1a.msky130_fd_pr__pfet_01v8[vdsat]){$first})
+    let cascode[1] = abs(v(@m.xcmp.xc1b.msky130_fd_pr__pfet_01v8[vds]){$first}) - abs(v(@m.xcmp.xc1b.msky130_fd_pr__pfet_01v8[vdsat]){$first})
+    let cascode[2] = abs(v(@m.xcmp.xc2a.msky130_fd_pr__pfet_01v8[vds]){$first}) - abs(v(@m.xcmp.xc2a.msky130_fd_pr__pfet_01v8[vdsat]){$first})
+    let cascode[3] = abs(v(@m.xcmp.xc2b.msky130_fd_pr__pfet_01v8[vds]){$first}) - abs(v(@m.xcmp.xc2b.msky130_fd_pr__pfet_01v8[vdsat]){$first})
     let follower = vector(2)
-    let follower[0] = abs(@m.xcmp.xfsk.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcmp.xfsk.msky130_fd_pr__nfet_01v8[vdsat])
-    let follower[1] = abs(@m.xcmp.xfsp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcmp.xfsp.msky130_fd_pr__nfet_01v8[vdsat])
+    let follower[0] = abs(v(@m.xcmp.xfsk.msky130_fd_pr__nfet_01v8[vds]){$first}) - abs(v(@m.xcmp.xfsk.msky130_fd_pr__nfet_01v8[vdsat]){$first})
+    let follower[1] = abs(v(@m.xcmp.xfsp.msky130_fd_pr__nfet_01v8[vds]){$first}) - abs(v(@m.xcmp.xfsp.msky130_fd_pr__nfet_01v8[vdsat]){$first})
 
     * CHOP low closes E1 to CALA and E2 to CALB, CHOP high the crossed pair
     let drop = vector(2)
-    let drop[0] = abs(v(xcmp.e1) - v(cala)) * (1 - $phase) + abs(v(xcmp.e1) - v(calb)) * $phase
-    let drop[1] = abs(v(xcmp.e2) - v(calb)) * (1 - $phase) + abs(v(xcmp.e2) - v(cala)) * $phase
+    let drop[0] = abs(v(xcmp.e1){$first} - v(cala){$first}) * (1 - $phase) + abs(v(xcmp.e1){$first} - v(calb){$first}) * $phase
+    let drop[1] = abs(v(xcmp.e2){$first} - v(calb){$first}) * (1 - $phase) + abs(v(xcmp.e2){$first} - v(cala){$first}) * $phase
     let chopper = 0.1 - vecmax(drop)
     let mirror = vecmin(mirror)
     let cascode = vecmin(cascode)
@@ -311,7 +347,7 @@ foreach phase 0 1
 
     * a pair at plus and minus the target in both orders, in the first phase only
     if $phase = 0
-      let diff = vama#branch - vamb#branch
+      let diff = vama#branch{$first} - vamb#branch{$first}
       set diff1 = "$&diff"
       set step = 0
       repeat 4
@@ -392,35 +428,6 @@ echo "margin_mirror_mv = $&mirror_mv"
 echo "margin_cascode_mv = $&cascode_mv"
 echo "margin_follower_mv = $&follower_mv"
 echo "margin_chopper_mv = $&chopper_mv"
-
-* headroom, with the array side of CALA pulled down until the cells lose current
-* A slow ramp replaces a dc sweep, whose points each fall back to gmin stepping once the cells
-* leave saturation. At 20 mV/us the line capacitance adds about 10 nA to the current read.
-alter iinja dc=0
-alter iinjb dc=0
-alter @vrst[pwl] = [ 0 $vhi 1 $vhi ]
-alter @vchop[pwl] = [ 0 0 1 0 ]
-alter @vclk[pwl] = [ 0 0 1 0 ]
-alter @vama[pwl] = [ 0 0 50e-6 1 ]
-foreach size 1 8
-  alter vuaca dc=0
-  alter vubcb dc=0
-  alter vgaca dc=0
-  alter vgbcb dc=0
-  if $size = 1
-    alter vuaca dc=$vhi
-    alter vubcb dc=$vhi
-    alter vuswn dc=0
-    alter vgswn dc=$vhi
-  else
-    alter vgaca dc=$vhi
-    alter vgbcb dc=$vhi
-    alter vuswn dc=$vhi
-    alter vgswn dc=0
-  end
-  tran 1u 50u
-  wrdata headroom_{$size}.txt v(calaa) vama#branch
-end
 .endc
 
 .end

@@ -233,8 +233,92 @@ tolerance only, so the decks keep Sparse.
 
 A step ceiling of 100 ns in place of 20 ns cut the accepted points of a comparator run by 7%
 and its iterations by 4%, and moved the low levels of Q by 3 uV and the lowest CALA by 10 uV.
-In the dead-cell case it cut the points by 7% and moved X - G by up to 75 uV. Both decks keep
-20 ns.
+In the dead-cell case it cut the points by 7% and moved X - G by up to 75 uV. Both decks kept
+20 ns then, and the next section gives the later measurements.
+
+Cost of the signoff decks
+-------------------------
+
+Each deck below was run by hand with ngspice 45 from a folder of `signoff sim` at tt, with the
+corner's header edited for ss_cold and ff_hot, in sample 1 where the row is sampled. A run
+folder's deck ends with signoff's own .param lines, and the last .param wins, so a corner run
+by hand must change vdd there as well as in the header. Other simulations shared the machine
+throughout, and the same comparator run at tt took between 84 s and 102 s of CPU. The
+comparator's CPU figures below come from pairs of runs started together, the others from runs
+two at a time in one queue, and the counts that `rusage all` gives are the firmer measure.
+
+Each size's headroom ramp of the comparator deck now runs first. Its first point is the
+operating point in reset in order 1, which gives the margins of the first chop phase and the
+order-1 difference, so the two operating points that gave only these are gone. This alone left
+every decision, margin and headroom file identical at tt and saved 1% to 3% of a run. The step
+ceiling of a decision went from 20 ns to 100 ns, and a ceiling of 530 ns gave the same points, so
+truncation error sets every step below 100 ns. This alone cut the iterations of a run by 4% at tt.
+Together the two changes took a run from 16 analyses, 5776 iterations and 1348 accepted points
+to 14, 5471 and 1250 at tt, from 5970 to 5624 iterations at ss_cold and from 5467 to 5203 at
+ff_hot. At all three corners every answer stayed the same, q_v moved by at most 22 uV, diff_a
+not at all, the lowest CALA by at most 20 uV, and the margins, the headroom files and the
+figures of comparator_post came out identical. The preamp difference just before each CHOP edge and at the
+latch clock moved by at most 0.8 mV. `signoff sim` of the new deck at tt gave the same figures
+in both samples. Each change on its own stays under 5% of a run, and both are kept together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck and change
+     - Corner
+     - CPU before (s)
+     - CPU after (s)
+     - Kept
+   * - comparator, ramp first and 100 ns ceiling
+     - tt, ss_cold, ff_hot
+     - 102.0, 95.3, 80.3
+     - 95.4, 88.0, 75.5
+     - yes
+   * - dead cell, 100 ns ceiling
+     - tt, ss_cold, ff_hot
+     - 103.6, 89.7, 101.5
+     - 90.2, 98.1, 98.9
+     - no
+   * - full scale, stopped after 50 ns
+     - tt, ss_cold, ff_hot
+     - 42.6, 38.1, 38.1
+     - 35.5, 31.5, 34.3
+     - no
+   * - settle at -40 C, 0.2 ns ceiling
+     - tt
+     - 122.1
+     - 97.6
+     - no
+
+A truncation tolerance of 14 in place of 7 cut the comparator's iterations by 11% at tt, but moved
+a q_v by 26.9 mV, the preamp difference at the latch by up to 4.2 mV and the lowest CALA by
+0.15 mV, which changed margin_unit_v from 0.5316 V to 0.5317 V. Taking every second point of the
+1 us headroom records moved the knee by 0.2 mV to 0.8 mV at the three corners, so the headroom
+ramps keep their 1 us step.
+
+In the dead-cell case a 100 ns ceiling cut the iterations by 3.7%, 4.4% and 3.3% at tt, ss_cold
+and ff_hot and moved X - G by at most 94 uV. At ss_cold, though, the Q of the first dead-cell
+decision read 2.9 uV against 13.6 mV, because the deck reads Q at the first point after 730 ns and
+a longer step moves that point. The case keeps 20 ns.
+
+The power deck's average from 50 ns is not periodic. From one 250 ns record at each corner, an
+average ending at 170 ns gave a power 0.0018 mW below the full average at tt and 0.0237 mW below
+it at ss_cold, and one ending at 210 ns still 0.0117 mW below at ss_cold, where the output share
+rises through the whole run. The deck keeps 250 ns. A run took 308 s of CPU at tt and 304 s at
+ss_cold.
+
+The full-scale deck was stopped just after 50 ns and read from 40 ns to 50 ns. A stop keeps the
+steps of the 60 ns run, where a shorter stop time changes ngspice's first step and, with device
+bypass, moved the readings of the early clock periods at tt by up to 1 uA. The stop cut the
+iterations by 15% at tt, 15% at ss_cold and 13% at ff_hot, and moved ifs by +0.11 uA, +0.82 uA and
+-0.33 uA. At ss_cold the five clock periods from 10 ns read 2.04577, 2.04615, 2.04630, 2.04601 and
+2.04515 mA, so a period's reading scatters by about 1 uA and the deck keeps its 60 ns.
+
+A step ceiling of 0.2 ns in the settle deck at tt and -40 C cut the accepted points from 1384 to
+973 and the iterations from 6415 to 5190, but moved the settling from 1.0912 ns to 1.1122 ns and the
+glitch from 0.1834 pV s to 0.2297 pV s, so the deck keeps 0.1 ns. In that run the operating point
+fell back to dynamic gmin stepping and took 706 iterations, 23 s of the 113 s of analysis.
+The bias deck was not tried.
 
 Drawn MSB array
 ---------------
