@@ -236,6 +236,219 @@ and its iterations by 4%, and moved the low levels of Q by 3 uV and the lowest C
 In the dead-cell case it cut the points by 7% and moved X - G by up to 75 uV. Both decks keep
 20 ns.
 
+Cost of passes 1b and 2
+-----------------------
+
+At tt sample 1 on an idle machine pass 1b took 265 s and pass 2 238 s of CPU by the bench's own
+prints. Pass 2 made 3269 time points, 549 of them rejected, and 14499 iterations, and ngspice gave
+165 s of its 217 s of transient to loading the matrix. Its record holds about 82 accepted points for
+each code, 22 in the first 0.5 ns after the rising clock edge, 34 in the first 1 ns after the
+falling edge and 7 in the last 90 ns of the hold, where the 12 ns ceiling sets the step. Each PWL
+corner restarts the step at a tenth of the 100 ps edge, so each edge takes four points before the
+drivers move. Every logic source that holds one level is already written as a constant.
+
+The same record shows i(vmeasp) alternating from one 12 ns point to the next through every hold. At
+code 165 of tt sample 1 it reads 327.1114, 327.2040, 327.1072 and 327.1998 uA at four points 50 ns
+to 100 ns after the latch edge. This is the trapezoidal rule on the 100 ps pole of the 2 pF pad
+behind 50 ohm, which at a 12 ns step hands each error on with a factor of about -0.97. The ringing
+reached 249 nA in pass 2 of tt sample 1 and 292 nA at ss_cold sample 1, and up to 90 nA in pass 1b.
+The window average of four or five points keeps part of it. Against the same record with each point
+replaced by half itself and a quarter of each neighbour, which cancels an alternation, the pass 2
+readings of the bench were off by up to 9.0 nA at tt sample 1 (code 528), 8.1 nA at ss_cold sample
+1, and 2.5 nA and 3.2 nA in sample 2, and the pass 1b readings by up to 2.4 nA. Reruns of both
+passes of sample 1 with xmu 0.45, which damps the ringing and leaves the truncation as it is, read
+within 0.51 nA of the filtered records at tt and 0.65 nA at ss_cold, and the bench's readings lay up
+to 9.1 nA and 7.8 nA from them. With the reruns' readings the agreement came to 0.03225 and 0.03131
+LSB against the bench's 0.02676 and 0.02673, so the ringing alone moves the agreement by about 0.005
+LSB. The agreement sums the error of 31 cells and five bits, and at tt sample 2 the bench's pass 1b
+cells read about 1 nA high each against idle, so the agreement of 0.04844 LSB there comes to 0.02922
+LSB from the filtered records. These comparisons leave out the last reading of each record, whose
+window ends one point before the record does, where the filter cannot see both neighbours.
+
+With the trapezoidal rule, trtol 50 in place of 7 cut the first 12 codes of pass 2 at tt sample 1
+from 1299 to 907 time points, but the ringing grew to 9 uA and the readings moved by up to 174 nA,
+0.088 LSB. That is the size of the 0.09 LSB that trtol 20 gave with bypass in the earlier trial,
+which suggests that figure came from the same ringing. trtol 20 with bypass was not rerun. The
+settings below were each run over the first 12 codes of pass 2 at tt sample 1 and compared with the
+filtered record. The ringing is half the largest step between neighbouring points inside a reading
+window. CPU seconds were taken from rusage on a machine shared with other runs and include about 25
+s of parsing and operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Time points
+     - Iterations
+     - CPU (s)
+     - Ringing (nA)
+     - Largest change (nA)
+   * - trapezoidal, trtol 7 (the bench)
+     - 1299
+     - 5693
+     - 141
+     - 228
+     - 4.2
+   * - trapezoidal, trtol 50
+     - 907
+     - 4411
+     - 113
+     - 9035
+     - 169
+   * - xmu 0.45, trtol 7
+     - 1297
+     - 5540
+     - 136
+     - 9
+     - 0.4
+   * - xmu 0.45, trtol 30
+     - 949
+     - 4354
+     - 107
+     - 171
+     - 7.4
+   * - xmu 0.4, trtol 30
+     - 950
+     - 4226
+     - 118
+     - 8
+     - 0.9
+   * - xmu 0.4, trtol 30, 16 ns ceiling
+     - 918
+     - 4153
+     - 115
+     - 8
+     - 1.1
+   * - xmu 0.4, trtol 50
+     - 903
+     - 4106
+     - 115
+     - 33
+     - 2.8
+   * - xmu 0.4, trtol 100
+     - 756
+     - 3516
+     - 100
+     - 213
+     - 13.0
+   * - xmu 0.3, trtol 50
+     - 879
+     - 3844
+     - 111
+     - 1
+     - 0.6
+   * - xmu 0.3, trtol 100
+     - 768
+     - 3511
+     - 101
+     - 1
+     - 0.6
+   * - xmu 0.3, trtol 300
+     - 666
+     - 3011
+     - 92
+     - 9
+     - 1.0
+   * - xmu 0.2, trtol 50
+     - 873
+     - 3716
+     - 105
+     - 1
+     - 0.7
+   * - Gear, trtol 30
+     - 1131
+     - 4750
+     - 130
+     - 1
+     - 0.4
+
+A 16 ns ceiling saved under three points a code. Full runs of both passes with xmu 0.3 at trtol 100
+cut the iterations at tt sample 1 from 16423 to 10005 in pass 1b and from 14499 to 8830 in pass 2,
+but at ss_cold sample 1 each cell of pass 1b read 0.11 nA to 0.45 nA more against idle than with xmu
+0.45 at trtol 7, and over 31 cells and five bits the agreement came to 0.03461 LSB against 0.03131.
+An xmu below 0.5 mixes in the backward Euler rule, which is consistent with a slow tail that decays
+too slowly. xmu 0.4 at trtol 30 still rang by 60 nA in pass 1b at ss_cold, so xmu was dropped.
+
+Gear's second-order rule damps the pad's ringing at once and stays second order. On the first 11
+cells of pass 1b at ss_cold sample 1, trtol 100 and 300 both read within 0.18 nA of xmu 0.45 at
+trtol 7 with 880 and 755 time points against 1324, and trtol 300 read the first 12 codes of pass 2
+within 0.62 nA of it. Full runs with Gear at trtol 100 gave the figures below, each beside a rerun
+of the bench's settings on the same shared machine where one was made.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Pass
+     - CPU (s)
+     - Iterations
+     - Largest change (nA)
+   * - tt sample 1
+     - 1b
+     - 363 to 263
+     - 16423 to 11302
+     - 0.8
+   * - tt sample 1
+     - 2
+     - 313 to 241
+     - 14499 to 10022
+     - 9.1
+   * - ss_cold sample 1
+     - 1b
+     - 386 to 252
+     - 17310 to 11099
+     - 2.2
+   * - ss_cold sample 1
+     - 2
+     - 320 to 228
+     - 15496 to 9888
+     - 7.8
+   * - tt sample 2
+     - 1b
+     - 258 to 258
+     - 16482 to 11803
+     - 2.2
+   * - tt sample 2
+     - 2
+     - 232 to 216
+     - 14387 to 10370
+     - 2.2
+   * - ss_cold sample 2
+     - 1b
+     - 326 to 233
+     - 16215 to 11592
+     - 2.4
+   * - ss_cold sample 2
+     - 2
+     - 336 to 221
+     - 14607 to 10324
+     - 2.9
+
+The runs of tt sample 1 went side by side, two at a time, and together took 503 s against 676 s, 26%
+less. The bench's figures for sample 2 are its own prints, on an idle machine at tt and beside other
+runs at ss_cold, and the ss_cold sample 1 runs were made at different times, so only the iterations
+compare closely there. The largest change is against the bench's readings. The agreement went from
+0.02676 to 0.03026 LSB at tt sample 1, 0.02673 to 0.03227 at ss_cold sample 1, 0.04844 to 0.03054 at
+tt sample 2 and 0.01975 to 0.03355 at ss_cold sample 2. No run printed a warning.
+
+Gear at trtol 100 cut the iterations of both passes by 28% to 36% and the accepted points a code of
+pass 2 at tt sample 1 from 82 to 59, 15 in the first 0.5 ns after the rising edge and 19 in the
+first 1 ns after the falling edge. Its readings came within 0.26 nA of the damped rerun in pass 1b
+and 0.86 nA in pass 2 at tt sample 1, and within 0.18 nA and 1.2 nA at ss_cold sample 1, and its
+agreement came within 0.002 LSB and 0.001 LSB of the reruns'.
+
+The bench keeps the trapezoidal rule at trtol 7 for now. Against the bench's own readings Gear moved
+pass 2 by up to 9.1 nA at tt sample 1 and 7.8 nA at ss_cold sample 1, at the codes where those
+readings carry the most ringing, and the agreement by 0.0035 to 0.018 LSB, beyond the 5 nA and 0.005
+LSB by which a change of solver settings may move them. Damping alone moves them as far, so taking
+Gear needs both bounds judged against a damped rerun of the bench's settings in place of its ringing
+readings.
+
+Passes 1b and 2 were not joined into one run. The logs bound what that would save. Each pass spends
+about 9 s reading and expanding the netlist and 13 s on its operating point on an idle machine, and
+pass 2 with Gear takes 97 of its 1986 accepted points before the first step. The edge time of the
+logic and clock sources is shared with passes 1 and 3 and was left at 100 ps.
+
 Drawn MSB array
 ---------------
 
