@@ -444,10 +444,14 @@ LSB by which a change of solver settings may move them. Damping alone moves them
 Gear needs both bounds judged against a damped rerun of the bench's settings in place of its ringing
 readings.
 
-Passes 1b and 2 were not joined into one run. The logs bound what that would save. Each pass spends
-about 9 s reading and expanding the netlist and 13 s on its operating point on an idle machine, and
-pass 2 with Gear takes 97 of its 1986 accepted points before the first step. The edge time of the
-logic and clock sources is shared with passes 1 and 3 and was left at 100 ps.
+A deck that ran the steps of pass 1b and then those of pass 2 in one run, with Gear at trtol 100,
+pass 1b's logic from the model and pass 2's from the RTL as before, read every value within 0.08 nA
+of the two runs and gave the same agreement at tt and ss_cold sample 1. At tt it took 21010
+iterations against 11302 and 10022, and 23 s outside the transient against 29 s and 25 s for the two
+runs, which ran on a busier machine. At the joined run's 17.4 ms an iteration the two runs would
+have taken about 418 s against its 389 s, 7% more. The bench's own code was not changed to join
+them. The edge time of the logic and clock sources is shared with passes 1 and 3 and was left at 100
+ps.
 
 Drawn MSB array
 ---------------
