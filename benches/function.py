@@ -46,8 +46,13 @@ FIRST_STEP = 0.5e-6
 # agree within 2 nA, and at reltol 1e-5 within 10 nA of 3e-6. A step of 16 cells settles to within
 # 4 nA in 100 ns at ss_cold, and each code is read 50 ns to 100 ns after the latch edge that sets it,
 # within 12 nA of a reading 100 ns later.
-CELL_TIMING = dict(hold=121e-9, window=50e-9, reltol=1e-5, step=12e-9, bypass=0)
-STAIRCASE_TIMING = dict(hold=121e-9, window=50e-9, reltol=1e-5, step=12e-9, bypass=0)
+#
+# The same passes integrate with Gear's second-order rule at trtol 100. Under the trapezoidal rule the
+# 2 pF pad on OUTP behind 50 ohm, a 100 ps pole, rang from one 12 ns point to the next and lost only
+# 3% a step, which moved a reading by up to 9 nA, and any rise of trtol made the ringing larger. Gear
+# damps it at once, so trtol can rise and each edge takes fewer points.
+CELL_TIMING = dict(hold=121e-9, window=50e-9, reltol=1e-5, step=12e-9, bypass=0, method="gear", trtol=100)
+STAIRCASE_TIMING = dict(hold=121e-9, window=50e-9, reltol=1e-5, step=12e-9, bypass=0, method="gear", trtol=100)
 
 # Pass 1 holds each pair of cells on the lines for 250 ns, because after a pair of single cells
 # reached the lines their difference settled within 20 nA in 200 ns. At reltol 1e-4 the line
@@ -321,7 +326,8 @@ def deck(header, netlist, stop, saves, timing):
         f".include {ROOT / 'spice' / 'dac_core.spice'}",
         ".include circuit.sp",
         ".include logic.sp",
-        f".options reltol={timing['reltol']:g} abstol=1e-12 vntol=1e-6 chgtol=1e-12 klu bypass={timing['bypass']}",
+        f".options reltol={timing['reltol']:g} abstol=1e-12 vntol=1e-6 chgtol=1e-12 klu bypass={timing['bypass']}"
+        + "".join(f" {name}={timing[name]}" for name in ("method", "trtol") if name in timing),
         ".control",
         "save " + " ".join(saves),
         f"tran 1n {stop:.12e} 0 {timing['step']:g}",

@@ -437,12 +437,10 @@ first 1 ns after the falling edge. Its readings came within 0.26 nA of the dampe
 and 0.86 nA in pass 2 at tt sample 1, and within 0.18 nA and 1.2 nA at ss_cold sample 1, and its
 agreement came within 0.002 LSB and 0.001 LSB of the reruns'.
 
-The bench keeps the trapezoidal rule at trtol 7 for now. Against the bench's own readings Gear moved
-pass 2 by up to 9.1 nA at tt sample 1 and 7.8 nA at ss_cold sample 1, at the codes where those
-readings carry the most ringing, and the agreement by 0.0035 to 0.018 LSB, beyond the 5 nA and 0.005
-LSB by which a change of solver settings may move them. Damping alone moves them as far, so taking
-Gear needs both bounds judged against a damped rerun of the bench's settings in place of its ringing
-readings.
+Passes 1b and 2 now run Gear at trtol 100. Against the former readings of the bench this moved pass
+2 by up to 9.1 nA at tt sample 1 and 7.8 nA at ss_cold sample 1 and the agreement by 0.0035 to 0.018
+LSB, at the codes and cells where those readings carried the most ringing, and against the damped
+reruns of the former settings by at most 1.2 nA and 0.002 LSB.
 
 A deck that ran the steps of pass 1b and then those of pass 2 in one run, with Gear at trtol 100,
 pass 1b's logic from the model and pass 2's from the RTL as before, read every value within 0.08 nA

@@ -109,6 +109,30 @@ def test_modelled_logic_keeps_every_edge_past_10_us():
     assert late > 100
 
 
+# pass decks
+
+def deck_options(timing):
+    text = function.deck("header.spice", "cells.spice", 1e-6, ["i(vmeasp)"], timing)
+    line = next(line for line in text.splitlines() if line.startswith(".options "))
+    return dict(word.split("=") for word in line.split()[1:] if "=" in word)
+
+
+@pytest.mark.parametrize("timing", [function.CELL_TIMING, function.STAIRCASE_TIMING])
+def test_static_passes_integrate_with_gear(timing):
+    options = deck_options(timing)
+    assert options["method"] == "gear"
+    assert options["trtol"] == "100"
+    assert options["bypass"] == "0"
+    assert options["reltol"] == "1e-05"
+
+
+def test_a_timing_without_a_method_keeps_the_default_rule():
+    options = deck_options(dict(reltol=1e-5, step=4e-9, bypass=1))
+    assert "method" not in options
+    assert "trtol" not in options
+    assert options["bypass"] == "1"
+
+
 # code_map's RTL against the model
 
 def test_replayed_code_map_matches_the_model(tmp_path):
