@@ -40,18 +40,17 @@ READ_GUARD = 6e-9
 LOAD_AT = 1e-9
 FIRST_STEP = 0.5e-6
 
-# Passes 1b and 2 run without device bypass, because bypass let the solver keep a device's stale
+# The staircase pass runs without device bypass, because bypass let the solver keep a device's stale
 # current while its bias moved by a few microvolts, and the staircase then scattered by up to 0.14 LSB
 # at ss_cold from one step ceiling to another. Without it the readings at 4 ns and 12 ns ceilings
 # agree within 2 nA, and at reltol 1e-5 within 10 nA of 3e-6. A step of 16 cells settles to within
 # 4 nA in 100 ns at ss_cold, and each code is read 50 ns to 100 ns after the latch edge that sets it,
 # within 12 nA of a reading 100 ns later.
 #
-# The same passes integrate with Gear's second-order rule at trtol 100. Under the trapezoidal rule the
+# The same pass integrates with Gear's second-order rule at trtol 100. Under the trapezoidal rule the
 # 2 pF pad on OUTP behind 50 ohm, a 100 ps pole, rang from one 12 ns point to the next and lost only
 # 3% a step, which moved a reading by up to 9 nA, and any rise of trtol made the ringing larger. Gear
 # damps it at once, so trtol can rise and each edge takes fewer points.
-CELL_TIMING = dict(hold=121e-9, window=50e-9, reltol=1e-5, step=12e-9, bypass=0, method="gear", trtol=100)
 STAIRCASE_TIMING = dict(hold=121e-9, window=50e-9, reltol=1e-5, step=12e-9, bypass=0, method="gear", trtol=100)
 
 # Passes 1 and 3 set xmu to 0.4, because the calibration wires settle in 1.5 ps (5 ohm into 300 fF)
@@ -459,38 +458,65 @@ def kept_cell_map(group_map, cell):
     return swapped
 
 
-def start_pass_one_b(folder, header, netlist, group_map):
-    # kept cells alone and the lsb bits, with the final cells conducting
+@dataclass(frozen=True)
+class StaircaseSchedule:
+    kept: list
+    codes: list
+    events: list
+    windows: list
+    stop: float
+    staircase_start: float
+
+    @property
+    def cell_windows(self):
+        return self.windows[:-len(self.codes)]
+
+
+# One run reads the cells and then the staircase, so the parse, the operating point and the rest
+# before the first step are paid once. Idle comes first, then each kept cell alone at code 32 with
+# the final cells conducting and each LSB bit, then the 32-code staircase.
+def staircase_schedule(group_map):
     kept = [cell for cell in range(CELLS) if group_map[cell] != model_search.OFF]
     steps = [(group_map, 0)] + [(kept_cell_map(group_map, cell), 32) for cell in kept]
     steps += [(group_map, 1 << bit) for bit in range(LSB_BITS)]
-    events, windows, stop = conversion_steps(steps, CELL_TIMING)
-    process = prepare_pass(folder, header, netlist, events, stop, ["i(vmeasp)"], CELL_TIMING,
-                           model_registers(events))
-    return process, kept, windows, latch_edges(events)
-
-
-def finish_pass_one_b(folder, process, kept, windows, edges):
-    time, (current,) = finish_pass(folder, process, 1)
-    readings = read_elements(time, current, windows, edges)
-    idle = readings[0]
-    cells = dict(zip(kept, measure.element_currents(idle, readings[1:1 + len(kept)])))
-    lsb = measure.element_currents(idle, readings[1 + len(kept):])
-    return idle, cells, lsb
-
-
-def start_pass_two(folder, header, netlist, group_map):
-    # the 32-code staircase through code_map's RTL
     codes = [33 * k for k in range(32)]
-    events, windows, stop = conversion_steps([(group_map, code) for code in codes], STAIRCASE_TIMING)
-    process = prepare_pass(folder, header, netlist, events, stop, ["i(vmeasp)"], STAIRCASE_TIMING,
-                           replay_code_map(folder, events))
-    return process, codes, windows, latch_edges(events)
+    steps += [(group_map, code) for code in codes]
+    events, windows, stop = conversion_steps(steps, STAIRCASE_TIMING)
+
+    # the load event comes first, so the first staircase code is event len(steps) - len(codes) + 1
+    staircase_start = events[len(steps) - len(codes) + 1][0]
+    return StaircaseSchedule(kept, codes, events, windows, stop, staircase_start)
 
 
-def finish_pass_two(folder, process, windows, edges):
+# The cell readings take code_map's registers from the model, and the staircase takes those of the
+# RTL, which Icarus runs over the whole pass.
+def staircase_registers(folder, schedule):
+    start = schedule.staircase_start
+    modelled = [(edge, outputs) for edge, outputs in model_registers(schedule.events) if edge < start]
+    replayed = [(edge, outputs) for edge, outputs in replay_code_map(folder, schedule.events) if edge > start]
+    registers = modelled + replayed
+    if len(registers) != len(rising_edges(schedule.events)):
+        raise BenchError(f"the staircase pass holds {len(registers)} registered states for "
+                         f"{len(rising_edges(schedule.events))} clock edges")
+    return registers
+
+
+def start_staircase_pass(folder, header, netlist, group_map):
+    schedule = staircase_schedule(group_map)
+    process = prepare_pass(folder, header, netlist, schedule.events, schedule.stop, ["i(vmeasp)"], STAIRCASE_TIMING,
+                           staircase_registers(folder, schedule))
+    return process, schedule
+
+
+def finish_staircase_pass(folder, process, schedule):
     time, (current,) = finish_pass(folder, process, 1)
-    return read_elements(time, current, windows, edges)
+    readings = read_elements(time, current, schedule.windows, latch_edges(schedule.events))
+
+    # idle, the kept cells and the bits, then the staircase
+    idle = readings[0]
+    cells = dict(zip(schedule.kept, measure.element_currents(idle, readings[1:1 + len(schedule.kept)])))
+    lsb = measure.element_currents(idle, readings[1 + len(schedule.kept):len(schedule.cell_windows)])
+    return idle, cells, lsb, readings[len(schedule.cell_windows):]
 
 
 # the groups under comparison leave OUTN for CALA and CALB, every other cell stays enabled
@@ -750,18 +776,16 @@ def main():
     pairs = measure.firm_pairs(result.transcript)
     cpu.append(child_cpu())
 
-    # passes 1b, 2 and 3 on the same netlist, one at a time because each takes 1.5 GB
-    idle, cells, lsb = finish_pass_one_b(folder / "pass1b", *start_pass_one_b(folder / "pass1b", header, netlist,
-                                                                            group_map))
-    cpu.append(child_cpu())
-    process, codes, windows, edges = start_pass_two(folder / "pass2", header, netlist, group_map)
-    staircase = finish_pass_two(folder / "pass2", process, windows, edges)
+    # the staircase pass and pass 3 on the same netlist, one at a time because each takes 1.5 GB
+    process, schedule = start_staircase_pass(folder / "staircase", header, netlist, group_map)
+    idle, cells, lsb, staircase = finish_staircase_pass(folder / "staircase", process, schedule)
+    codes = schedule.codes
     cpu.append(child_cpu())
     answers, differences = finish_pass_three(folder / "pass3", *start_pass_three(folder / "pass3", header, netlist,
                                                                                   pairs))
     cpu.append(child_cpu())
 
-    # model prediction from the pass 1b currents
+    # model prediction from the cell currents
     cell_currents = [cells.get(cell, 0.0) for cell in range(CELLS)]
     predicted = transfer_curve(codes, group_map, idle, cell_currents, lsb)
     agree, lsb_size = measure.agreement_lsb(staircase, predicted)
@@ -779,7 +803,7 @@ def main():
         print(f"pair{number}_measured_na = {outcome.measured * 1e9:.1f}")
         print(f"pair{number}_answer = {outcome.answer}")
     print(f"pair_margin_na = {min(outcome.margin for outcome in results) * 1e9:.1f}")
-    for name, start, stop in (("pass1", 0, 1), ("pass1b", 2, 3), ("pass2", 3, 4), ("pass3", 4, 5)):
+    for name, start, stop in (("pass1", 0, 1), ("staircase", 2, 3), ("pass3", 3, 4)):
         print(f"{name}_cpu_s = {cpu[stop] - cpu[start]:.1f}")
     print(f"lsb_ua = {lsb_size * 1e6:.6f}")
     print(f"full_scale_ratio = {(staircase[-1] - staircase[0]) / (predicted[-1] - predicted[0]):.7f}")

@@ -17,7 +17,7 @@ def main(run_folder, output):
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5, 4.2), sharex=True,
                                           gridspec_kw={"height_ratios": [2, 1]})
     upper.step(codes, measured * 1e3, where="post", label="transistors")
-    upper.plot(codes, predicted * 1e3, ".", label="model from pass 1b")
+    upper.plot(codes, predicted * 1e3, ".", label="model from the cell readings")
     upper.set_ylabel("OUTP current (mA)")
     upper.legend(loc="upper left", fontsize=8)
     lower.plot(codes, error, "o-", markersize=3)

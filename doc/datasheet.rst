@@ -537,9 +537,11 @@ the moment each deck was written to the end of its last file. dac.toml ran on al
 the other configurations beside it on two, so up to ten runs shared eight cores, nothing else ran on
 the machine, and a run's time there is longer than its CPU time. The last column comes from the
 run of the same commit held to two cores, where three runs shared two cores until crossings.toml
-and dac_msb_array.toml ended, and two after. The function bench prints the CPU time of each pass.
-On eight cores pass 1 took 2.4 min to 2.6 min, pass 1b 6.5 min to 7.0 min, pass 2 4.8 min to
-5.3 min and pass 3 5.2 min to 5.8 min, 19.0 to 20.4 CPU minutes a run.
+and dac_msb_array.toml ended, and two after. The function bench of that commit printed the CPU
+time of each pass. On eight cores pass 1 took 2.4 min to 2.6 min, pass 1b 6.5 min to 7.0 min, pass 2
+4.8 min to 5.3 min and pass 3 5.2 min to 5.8 min, 19.0 to 20.4 CPU minutes a run. The bench now
+reads the cells of pass 1b and the staircase of pass 2 in one staircase pass and prints its CPU time
+as staircase_cpu_s beside pass1_cpu_s and pass3_cpu_s.
 
 .. list-table::
    :header-rows: 1

@@ -629,6 +629,20 @@ have taken about 418 s against its 389 s, 7% more. The bench's own code was not 
 them. The edge time of the logic and clock sources is shared with passes 1 and 3 and was left at 100
 ps.
 
+The bench now runs passes 1b and 2 as one staircase pass in the same way, in the folder staircase of
+each run, with one parse, one operating point and one 0.5 us rest. The cells take code_map's
+registers from the model and the staircase those of the RTL replay, and the bench prints
+staircase_cpu_s in place of pass1b_cpu_s and pass2_cpu_s. In the bench's run at tt, made beside a
+run of the former bench on eight cores at a load average of about eight, lsb_ua, full_scale_ratio,
+pair_errors and agree_lsb came out equal to the printed digits in both samples, with agree_lsb at
+0.02912 and 0.03005 LSB. The staircase read within 0.074 nA of the two separate runs, and the cell
+readings within 0.00001 nA of pass 1b, because the run is the same as pass 1b up to the last of
+them. staircase_cpu_s was 473.0 s and 475.9 s against 512.4 s and 500.2 s for the two passes, 7.7%
+and 4.9% less. The transient took 20959 and 21810 iterations against 21274 and 22128, at 21.0 ms to
+21.5 ms an iteration in every run, and the time outside the transient fell from 63.8 s to 34.4 s in
+sample 1 and from 30.3 s to 18.3 s in sample 2. Pass 3, the same deck in both runs, took 249.1 s and
+246.2 s against 283.4 s and 271.1 s, so the load alone moved a pass's CPU time by 10% to 14%.
+
 Drawn MSB array
 ---------------
 

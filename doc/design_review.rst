@@ -43,12 +43,12 @@ that test where the part is not built yet.
        +300 nA pair.
    * - R4
      - Cell currents read one at a time see a different AVSS drop from the 31 conducting cells of
-       pass 2, which costs 0.26 LSB at code 1023 with 0.1 ohm of shared ground.
+       the staircase, which costs 0.26 LSB at code 1023 with 0.1 ohm of shared ground.
      - blocks function_tt, agreement
-     - Pass 1b reads every kept cell and LSB bit with the final cells conducting, and the model
-       predicts pass 2 from those readings.
+     - The staircase pass reads every kept cell and LSB bit with the final cells conducting before
+       its staircase, and the model predicts the staircase from those readings.
      - The function bench, with the 0.1 ohm array ground of dac_core, prints the ratio of code 1023
-       to the summed pass 1b currents.
+       to the summed cell currents.
    * - R5
      - Reading "equal answers give the order" on the raw latch output inverts the rule.
      - blocks inl, dnl

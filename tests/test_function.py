@@ -117,9 +117,8 @@ def deck_options(timing):
     return dict(word.split("=") for word in line.split()[1:] if "=" in word)
 
 
-@pytest.mark.parametrize("timing", [function.CELL_TIMING, function.STAIRCASE_TIMING])
-def test_static_passes_integrate_with_gear(timing):
-    options = deck_options(timing)
+def test_the_staircase_pass_integrates_with_gear():
+    options = deck_options(function.STAIRCASE_TIMING)
     assert options["method"] == "gear"
     assert options["trtol"] == "100"
     assert options["bypass"] == "0"
@@ -157,7 +156,7 @@ def test_replay_times_stay_on_the_picosecond_grid():
 def test_each_master_latch_starts_at_its_first_data_level():
     group_map = FIXED_MAP[::-1]
     code = 512 + 2
-    events, _, _ = function.conversion_steps([(group_map, code), (FIXED_MAP, 0)], function.CELL_TIMING)
+    events, _, _ = function.conversion_steps([(group_map, code), (FIXED_MAP, 0)], function.STAIRCASE_TIMING)
     lines = function.latch_nodesets(events, function.model_registers(events), 1.8).splitlines()
     assert len(lines) == CELLS + 5
     data, _, lsb = code_map_outputs(group_map, code)
@@ -178,6 +177,135 @@ def test_static_readings_keep_clear_of_every_latch_edge():
     assert len(edges) == 2 * (len(windows) + 1)
     for start, stop in windows:
         measure.check_clear_of_edges(start, stop, edges, function.EDGE_GUARD)
+
+
+# the staircase pass, cells first and then the staircase
+
+KEPT = list(range(31))
+
+
+def test_the_staircase_pass_steps_the_cells_and_then_the_staircase():
+    schedule = function.staircase_schedule(FIXED_MAP)
+    assert schedule.kept == KEPT
+    assert schedule.codes == [33 * k for k in range(32)]
+    steps = [(state["group_map"], state["code"]) for _, state in schedule.events[1:]]
+    assert steps[0] == (FIXED_MAP, 0)
+    for cell, (group_map, code) in zip(KEPT, steps[1:32]):
+        assert code == 32
+        assert code_map_outputs(group_map, code)[0] == 1 << cell
+        assert sorted(group_map) == sorted(FIXED_MAP)
+    assert steps[32:37] == [(FIXED_MAP, 1 << bit) for bit in range(5)]
+    assert steps[37:] == [(FIXED_MAP, code) for code in schedule.codes]
+    assert len(schedule.windows) == len(steps) == 1 + 31 + 5 + 32
+    assert len(schedule.cell_windows) == 37
+
+
+def test_the_staircase_starts_after_the_last_cell_reading():
+    schedule = function.staircase_schedule(FIXED_MAP)
+    first_edge = schedule.staircase_start + function.CLOCK_DELAY
+    assert schedule.staircase_start == schedule.events[38][0]
+    assert schedule.cell_windows[-1][1] + function.EDGE_GUARD < first_edge
+    assert schedule.windows[37][0] > first_edge + function.EDGE_GUARD
+    assert all(earlier[1] < later[0] for earlier, later in zip(schedule.windows, schedule.windows[1:]))
+    assert schedule.windows[-1][1] < schedule.stop
+
+
+def test_every_reading_of_the_staircase_pass_keeps_clear_of_the_latch_edges():
+    schedule = function.staircase_schedule(FIXED_MAP[::-1])
+    edges = function.latch_edges(schedule.events)
+    assert len(edges) == 2 * (len(schedule.windows) + 1)
+    for start, stop in schedule.windows:
+        measure.check_clear_of_edges(start, stop, edges, function.EDGE_GUARD)
+
+
+def test_the_cells_take_the_model_and_the_staircase_the_rtl(tmp_path, monkeypatch):
+    schedule = function.staircase_schedule(FIXED_MAP)
+    edges = function.rising_edges(schedule.events)
+    monkeypatch.setattr(function, "replay_code_map", lambda folder, events: [(edge, "rtl") for edge in edges])
+    registers = function.staircase_registers(tmp_path, schedule)
+    assert [edge for edge, _ in registers] == edges
+    modelled = function.model_registers(schedule.events)
+    assert registers[:38] == modelled[:38]
+    assert [outputs for _, outputs in registers[38:]] == ["rtl"] * 32
+
+
+def test_a_replay_short_of_an_edge_fails(tmp_path, monkeypatch):
+    schedule = function.staircase_schedule(FIXED_MAP)
+    edges = function.rising_edges(schedule.events)[:-1]
+    monkeypatch.setattr(function, "replay_code_map", lambda folder, events: [(edge, "rtl") for edge in edges])
+    with pytest.raises(function.BenchError):
+        function.staircase_registers(tmp_path, schedule)
+
+
+def test_the_replayed_staircase_matches_the_model(tmp_path):
+    schedule = function.staircase_schedule(FIXED_MAP[::-1])
+    registers = function.staircase_registers(tmp_path, schedule)
+    modelled = function.model_registers(schedule.events)
+    assert [edge for edge, _ in registers] == pytest.approx([edge for edge, _ in modelled], rel=1e-12)
+    assert [outputs for _, outputs in registers] == [outputs for _, outputs in modelled]
+
+
+# OUTP holds one level from each rising edge to the next, the load edge giving idle: idle at 1 mA, cell k 1 uA times k + 1 above
+# it, bit b 10 nA times 2 ** b above it, and each staircase code 2 nA a code above it
+def staircase_levels(schedule):
+    cells = [(cell + 1) * 1e-6 for cell in range(len(schedule.kept))]
+    bits = [10e-9 * 2 ** bit for bit in range(5)]
+    return [1e-3] + [1e-3 + step for step in cells + bits] + [1e-3 + 2e-9 * code for code in schedule.codes]
+
+
+def write_staircase_record(folder, schedule, log="Note: no compatibility mode selected\n"):
+    edges = function.rising_edges(schedule.events)
+    time = np.arange(0, schedule.stop, 1e-9)
+    levels = staircase_levels(schedule)
+    levels = np.array([0.0, levels[0]] + levels)
+    current = levels[np.searchsorted(edges, time, side="right")]
+    folder.mkdir(exist_ok=True)
+    np.savetxt(folder / "record.txt", np.column_stack([time, current]))
+    (folder / "pass.log").write_text(log)
+
+
+def test_the_staircase_pass_reads_the_cells_and_the_staircase(tmp_path):
+    schedule = function.staircase_schedule(FIXED_MAP)
+    write_staircase_record(tmp_path / "staircase", schedule)
+    idle, cells, lsb, staircase = function.finish_staircase_pass(tmp_path / "staircase", FinishedProcess(), schedule)
+    assert idle == pytest.approx(1e-3, rel=1e-12)
+    assert sorted(cells) == KEPT
+    assert [cells[cell] for cell in KEPT] == pytest.approx([(cell + 1) * 1e-6 for cell in KEPT], abs=1e-15)
+    assert lsb == pytest.approx([10e-9 * 2 ** bit for bit in range(5)], abs=1e-15)
+    assert staircase == pytest.approx([1e-3 + 2e-9 * code for code in schedule.codes], rel=1e-12)
+
+
+def test_a_garbled_staircase_record_fails(tmp_path):
+    schedule = function.staircase_schedule(FIXED_MAP)
+    write_staircase_record(tmp_path / "staircase", schedule)
+    record = tmp_path / "staircase" / "record.txt"
+    lines = record.read_text().splitlines()
+    lines[2000] = lines[2000].split()[0] + " nan"
+    record.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasurementError):
+        function.finish_staircase_pass(tmp_path / "staircase", FinishedProcess(), schedule)
+    lines[2000] = lines[2000].split()[0] + " 1.0e-3x"
+    record.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasurementError):
+        function.finish_staircase_pass(tmp_path / "staircase", FinishedProcess(), schedule)
+
+
+def test_a_staircase_record_that_stops_early_fails(tmp_path):
+    schedule = function.staircase_schedule(FIXED_MAP)
+    write_staircase_record(tmp_path / "staircase", schedule)
+    record = tmp_path / "staircase" / "record.txt"
+    last_start = schedule.windows[-1][0]
+    kept = [line for line in record.read_text().splitlines() if float(line.split()[0]) < last_start + 20e-9]
+    record.write_text("\n".join(kept) + "\n")
+    with pytest.raises(measure.MeasurementError):
+        function.finish_staircase_pass(tmp_path / "staircase", FinishedProcess(), schedule)
+
+
+def test_a_warning_fails_the_staircase_pass(tmp_path):
+    schedule = function.staircase_schedule(FIXED_MAP)
+    write_staircase_record(tmp_path / "staircase", schedule, log="Warning: non-increasing PWL time points for V_d3\n")
+    with pytest.raises(function.BenchError):
+        function.finish_staircase_pass(tmp_path / "staircase", FinishedProcess(), schedule)
 
 
 def firm_pairs():

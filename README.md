@@ -70,8 +70,8 @@ Rows of the project's own hold the findings of the design review at the same cor
 ![staircase](doc/staircase.png)
 
 The plot shows the 32-code staircase of tt sample 1 from the CI run of commit 4a5f3a7, measured on
-the whole circuit in pass 2 of the function bench and predicted by the model from the pass 1b currents.
-`make run` writes the same plot.
+the whole circuit by the function bench and predicted by the model from the single-cell currents of
+the same run. `make run` writes the same plot.
 
 ![model](doc/model_histogram.png)
 
