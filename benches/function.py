@@ -69,10 +69,12 @@ LINE_HOLD = 250e-9
 
 # Pass 3 reads only differences of a few hundred nA out of 64 uA to 512 uA. It keeps bypass, which
 # moves both lines of a pair together, and at reltol 3e-5 every difference came within 0.4 nA of a
-# run at 1e-5 under the plain rule, read over whole steps. The step ceiling stays below the 5 ns of
-# time reversal that the bench accepts, because Icarus runs ahead by up to a whole step when ngspice
-# rejects a step over one of its edges.
-DECISION_TIMING = dict(reltol=3e-5, step=4e-9, bypass=1, xmu=0.4)
+# run at 1e-5 under the plain rule, read over whole steps. Icarus runs ahead by up to a whole step
+# when ngspice rejects a step over one of the logic's edges, so a breakpoint STEP_MARK after each
+# edge ends a step there. The ceiling then rose from 4 ns to 12 ns, and no run at 12 ns logged a time
+# reversal.
+DECISION_TIMING = dict(reltol=3e-5, step=12e-9, bypass=1, xmu=0.4)
+STEP_MARK = 50e-12
 
 # Pass 3 runs cal_sequencer in d_cosim on a 100 MHz clock of its own. The sequencer latches the
 # ranking state and rests for 1.55 us, so its first decision starts within SEQUENCER_START, and
@@ -521,14 +523,53 @@ def sequencer_requests(pairs):
     return [order for pair in pairs for order in ((pair.cala, pair.calb), (pair.calb, pair.cala))]
 
 
-def compile_sequencer(folder):
+def compile_sequencer(folder, top="cal_sequencer_cosim", output="sequencer.vvp"):
     if shutil.which("iverilog") is None:
         raise BenchError("iverilog is missing")
     sources = [ROOT / "rtl" / "cal_sequencer.sv", ROOT / "rtl" / "code_map.sv", ROOT / "tb" / "cal_sequencer_cosim.sv"]
-    compiled = subprocess.run(["iverilog", "-g2012", "-s", "cal_sequencer_cosim", "-o", "sequencer.vvp"]
-                              + [str(source) for source in sources], cwd=folder, capture_output=True, text=True)
+    if top != "cal_sequencer_cosim":
+        sources.append(ROOT / "tb" / f"{top}.sv")
+    compiled = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", output] + [str(source) for source in sources],
+                              cwd=folder, capture_output=True, text=True)
     if compiled.returncode != 0 or compiled.stderr.strip():
         raise BenchError(f"the sequencer wrapper does not compile cleanly:\n{compiled.stderr}")
+
+
+# The logic's timing does not depend on its answers, so the wrapper run alone in Icarus gives every
+# time at which an output of the logic moves in pass 3.
+def sequencer_edges(folder, stop):
+    preview = folder / "preview"
+    preview.mkdir(parents=True, exist_ok=True)
+    shutil.copy(folder / "requests.txt", preview / "requests.txt")
+    compile_sequencer(preview, "cal_sequencer_preview", "preview.vvp")
+    run = subprocess.run(["vvp", "-n", "preview.vvp", f"+stop={picoseconds(stop)}"], cwd=preview, capture_output=True,
+                         text=True)
+    if run.returncode != 0 or "error" in run.stdout.lower() or run.stderr.strip():
+        raise BenchError(f"the sequencer preview failed:\n{run.stdout}{run.stderr}")
+
+    # one line for each time that an output moves
+    moments = set()
+    for line in run.stdout.splitlines():
+        fields = line.split()
+        if fields and fields[0] == "edge":
+            if len(fields) != 2 or not fields[1].isdigit():
+                raise BenchError(f"the sequencer preview printed a garbled edge: {line}")
+            moments.add(int(fields[1]))
+    return [moment * 1e-12 for moment in sorted(moments) if moment > 0]
+
+
+# d_cosim sends an output at once when the analog step ends within its 100 ps delay of the logic's
+# edge, and otherwise rejects the step back to the edge, where a failed shorter step lets Icarus run
+# ahead of ngspice by up to the step. A breakpoint 50 ps after each edge ends a step there. The
+# source drives only its own resistor.
+def step_marks(edges):
+    points = [(0.0, 0)] + [(edge + STEP_MARK, (index + 1) % 2) for index, edge in enumerate(edges)]
+    return "\n".join([
+        "* breakpoints just after the logic's edges",
+        "VMARK step_marks 0 " + pwl(points),
+        "RMARK step_marks 0 1k",
+        "",
+    ])
 
 
 # The logic drives every pin through a bridge with 100 ps edges into the same 500 ohm as the other
@@ -570,7 +611,8 @@ def start_pass_three(folder, header, netlist, pairs):
     (folder / "sequencer.txt").unlink(missing_ok=True)
     (folder / "requests.txt").write_text("".join(f"{cala:09x} {calb:09x}\n" for cala, calb in requests))
     compile_sequencer(folder)
-    logic = sequencer_logic(vdd) + first_level_nodesets(dict.fromkeys(LOGIC_OUTPUTS, 0), vdd)
+    logic = (sequencer_logic(vdd) + step_marks(sequencer_edges(folder, pass_three_stop(requests)))
+             + first_level_nodesets(dict.fromkeys(LOGIC_OUTPUTS, 0), vdd))
 
     # Any XSPICE device lowers trtol from 7 to 1 and doubles the points, so xtrtol restores the
     # truncation tolerance of the other passes.

@@ -302,6 +302,93 @@ Passes 1b and 2 ring as well on OUTP, whose 50 ohm load and 2 pF settle in 100 p
 readings over whole steps lie within 2.2 nA and 8.9 nA of the window averages, against currents of
 64 uA and up to 2 mA, and both passes were left as they are.
 
+Breakpoints at the logic's edges in pass 3
+------------------------------------------
+
+Pass 3 of tt sample 1 at the settings above held 3826 accepted points, of which 2259 were steps at
+the 4 ns ceiling. The first 0.4 us took 425 points and the first 1.6 us 739, most of them after the
+twelve edges of the clock pin in the first 60 ns. In the 30 ns after each edge of a decision the run
+took about 28 points at the selection, 23 at the release, 41 at each CHOP edge, 24 and 23 at the two
+latch edges and 28 at the reset, and 1643 points after 1.6 us lay more than 30 ns from any edge.
+
+The time reversals come from d_cosim. When an accepted step ends more than d_cosim's 100 ps delay
+after an edge of the logic, d_cosim sets a breakpoint just after the edge and ngspice redoes the
+step, and when the shorter step fails as well, the analog time falls behind Icarus. In the runs
+below at the 4 ns ceiling every reversal lay at an edge of the clock pin, up to 1.66 ns at tt and
+1.39 ns at ss_cold. The sequencer's timing does not depend on its answers, and the runs below
+recorded the same pin edges as the preview, so the bench now runs the wrapper alone in Icarus before
+the pass (tb/cal_sequencer_preview.sv) and gives ngspice a PWL source into its own resistor with a
+corner 50 ps after each time at which an output of the logic moves. Each such step ends within the
+delay, so d_cosim sends the output at once and redoes no step over an edge. A moved edge of the
+logic that the preview did not give would fall back to the former behaviour, and the bench's
+reversal check would still fail it beyond 5 ns.
+
+Each run below was started by hand with ngspice -b from a copy of the pass 3 folder, two at a time
+on the shared machine, and read through finish_pass_three, except the tt reference, which is the
+pass 3 folder of a bench run whose print gave 263.3 s of CPU. The analysis times come from rusage in
+each log. The change is the largest change of the eight differences against the reference at 4 ns
+without marks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Ceiling (ns)
+     - Transient iterations
+     - Accepted points
+     - Analysis time (s)
+     - Largest reversal
+     - Change (nA)
+   * - tt sample 1, reference
+     - 4
+     - 13264
+     - 3826
+     - 254.3
+     - 1.66 ns
+     -
+   * - tt sample 1, marks
+     - 12
+     - 9541
+     - 2278
+     - 167.1
+     - none
+     - 0.21
+   * - tt sample 1, marks
+     - 25
+     - 9096
+     - 1960
+     - 161.7
+     - none
+     - 0.22
+   * - ss_cold sample 1, reference
+     - 4
+     - 13491
+     - 3775
+     - 239.8
+     - 1.39 ns
+     -
+   * - ss_cold sample 1, marks
+     - 12
+     - 9854
+     - 2253
+     - 171.0
+     - none
+     - 0.27
+
+Every answer stayed the same in the three runs with marks. /usr/bin/time gave 177.7 s and 171.1 s of
+CPU for the two tt runs with marks, and 246.7 s and 179.9 s for the two ss_cold runs. With marks at
+12 ns the first 1.6 us took 443 points and 807 steps were longer than 4 ns. A 25 ns ceiling took 445
+fewer iterations at tt, 3% of the reference, and would leave four points in a 100 ns reading window,
+so pass 3 now runs with the marks and a 12 ns ceiling. Gear in place of xmu was not tried on pass 3,
+and the ss_cold reference is the former ss_cold sample 1 folder rerun at the present settings.
+
+A run of the bench at tt on both samples with the marks and the 12 ns ceiling met its rows and
+printed 167.2 s and 172.9 s for pass 3, against 263.3 s and 264.5 s in the run before it on the same
+shared machine, 36% and 35% less. Sample 1 took the same 9541 iterations as the run by hand. Sample
+2 took 9889 transient iterations against 13297, every answer stayed the same, no log held a time
+reversal, and the largest change of a difference was 0.58 nA. Its smallest pair margin came to 2.2
+nA against 1.9 nA, and the agreement came out as before.
+
 Cost of the comparator decks
 ----------------------------
 

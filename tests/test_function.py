@@ -290,12 +290,9 @@ def wrapper_run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("wrapper")
     requests = function.sequencer_requests(firm_pairs())
     (folder / "requests.txt").write_text("".join(f"{cala:09x} {calb:09x}\n" for cala, calb in requests))
-    sources = [function.ROOT / "rtl" / "cal_sequencer.sv", function.ROOT / "rtl" / "code_map.sv",
-               function.ROOT / "tb" / "cal_sequencer_cosim.sv",
-               function.ROOT / "tests" / "cases" / "cal_sequencer_cosim_top.sv"]
-    subprocess.run(["iverilog", "-g2012", "-s", "cal_sequencer_cosim_top", "-o", "top.vvp"]
-                   + [str(source) for source in sources], cwd=folder, check=True)
-    run = subprocess.run(["vvp", "-n", "top.vvp"], cwd=folder, check=True, capture_output=True, text=True)
+    function.compile_sequencer(folder, "cal_sequencer_preview", "top.vvp")
+    run = subprocess.run(["vvp", "-n", "top.vvp", "+stop=6000000"], cwd=folder, check=True, capture_output=True,
+                         text=True)
     pins = [line.split()[1:] for line in run.stdout.splitlines() if line.startswith("pins")]
     return folder, requests, pins
 
@@ -335,6 +332,33 @@ def test_wrapper_takes_only_the_compared_cells_off_outn(wrapper_run):
         assert enable == function.ALL_CELLS & ~(cala | calb)
         assert data == 0 and lsb == 0
         assert fields[6:] == ["1", "1", "1", "0"]
+
+
+def test_preview_gives_every_edge_of_the_wrapper(wrapper_run, tmp_path):
+    folder, requests, _ = wrapper_run
+    (tmp_path / "requests.txt").write_text((folder / "requests.txt").read_text())
+    edges = function.sequencer_edges(tmp_path, function.pass_three_stop(requests))
+    assert [edge for edge in edges if edge < 1e-6] == pytest.approx([5e-9 * count for count in range(1, 13)],
+                                                                   rel=0, abs=1e-15)
+
+    # selection, release, both CHOP edges and both latch edges of each decision, then the last reset
+    first = 1575e-9
+    offsets = [0, 400e-9, 525e-9, 775e-9, 900e-9, 960e-9]
+    expected = [first + index * function.DECISION + offset for index in range(len(requests)) for offset in offsets]
+    expected.append(first + len(requests) * function.DECISION)
+    assert [edge for edge in edges if edge > 1e-6] == pytest.approx(expected, rel=0, abs=1e-15)
+    recorded, _ = function.read_sequencer_record(folder / "sequencer.txt", requests)
+    assert {round(edge * 1e12) for edge in recorded} <= {round(edge * 1e12) for edge in edges}
+
+
+def test_step_marks_follow_each_edge():
+    edges = [5e-9, 10e-9, 1575e-9, 9575e-9]
+    line = function.step_marks(edges).splitlines()[1]
+    values = [float(field) for field in re.search(r"pwl\((.*)\)", line)[1].split()]
+    times, levels = values[0::2], values[1::2]
+    assert times == pytest.approx([0.0] + [edge + function.STEP_MARK for edge in edges], rel=0, abs=1e-18)
+    assert levels == [0, 1, 0, 1, 0]
+    assert 0 < function.STEP_MARK < 100e-12
 
 
 # pass 3 sequencer record

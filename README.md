@@ -168,7 +168,7 @@ the other outputs 50 fF.
 | flow/ | the OpenROAD flow script, its configuration, the SDC of each top and the reader of its reports |
 | model/ | the Python reference of the search and the transfer curve, and the error model's trials with their INL, DNL and SFDR |
 | benches/ | ngspice decks and the scripts that run or read them |
-| tb/ | the Icarus benches of the logic, and the wrapper that runs the sequencer in pass 3 of the function bench |
+| tb/ | the Icarus benches of the logic, the wrapper that runs the sequencer in pass 3 of the function bench, and the same wrapper run alone to give the times of its edges |
 | tests/ | pytest tests of the measurement code, the function bench and the model, with their inputs in tests/cases and the planted faults in tests/faults |
 | doc/ | datasheet, design review and design notes |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
