@@ -629,6 +629,92 @@ have taken about 418 s against its 389 s, 7% more. The bench's own code was not 
 them. The edge time of the logic and clock sources is shared with passes 1 and 3 and was left at 100
 ps.
 
+Integration of the settle deck
+------------------------------
+
+The settle deck was run by hand with ngspice 45 from a folder of `signoff sim` at tt, with the
+corner's header and the last .param line edited for ss_cold and ff_hot, and read by settle_post.py.
+The reference is the same deck at a 0.02 ns ceiling without device bypass, which took 15990 to 16428
+transient iterations a run and 321 s to 357 s of CPU in the five runs that were timed. At tt and -40
+C Gear's rule at 0.02 ns read 1.0608 ns and 0.1417 pV s against the reference's 1.0557 ns and 0.1425
+pV s, and the trapezoidal rule at 0.05 ns without bypass read 1.0868 ns and 0.1444 pV s. The table
+gives the deck as it runs (trapezoidal rule, 0.1 ns ceiling, bypass) and Gear's rule at a 0.2 ns
+ceiling without bypass beside the reference, with the CPU and transient iterations that `rusage all`
+printed. All runs shared the machine with other simulations, two of them at a time, and none printed
+a warning.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Reference (ns, pV s)
+     - Deck (ns, pV s)
+     - Gear at 0.2 ns (ns, pV s)
+     - Deck CPU (s), iterations
+     - Gear CPU (s), iterations
+   * - tt, -40 C
+     - 1.0557, 0.1425
+     - 1.0912, 0.1834
+     - 1.0610, 0.1381
+     - 118, 5709
+     - 139, 4960
+   * - tt, 85 C
+     - 1.0497, 0.2321
+     - 1.0390, 0.2341
+     - 1.0509, 0.2274
+     - 106, 5358
+     - 106, 4665
+   * - ss_cold, -40 C
+     - 1.2559, 0.1899
+     - 1.2343, 0.2036
+     - 1.2588, 0.1766
+     - 118, 5631
+     - 140, 5317
+   * - ss_cold, 85 C
+     - 1.1751, 0.3072
+     - 1.4325, 0.3799
+     - 1.5617, 0.3305
+     - 99, 5499
+     - 118, 4825
+   * - ff_hot, -40 C
+     - 0.8993, 0.1165
+     - 0.9173, 0.0991
+     - 0.9081, 0.1355
+     - 141, 5771
+     - 141, 5125
+   * - ff_hot, 85 C
+     - 0.9235, 0.1898
+     - 0.9262, 0.1844
+     - 0.9370, 0.1763
+     - 101, 5472
+     - 103, 4652
+
+From 0.5 ns to 2 ns after each latch edge at tt and -40 C, 45% to 77% of the points of the deck and
+of the 0.05 ns run lay above and below the chord of their neighbours in turn, against 9% to 25% in
+the reference and in Gear's runs. The 100 ps pole of the pads rings there under the trapezoidal
+rule. With the truncation error of the longer steps it put the settling of the step from 512 to 511
+0.036 ns and the glitch of the step up 0.041 pV s above the reference at tt and -40 C.
+
+At ss_cold and 85 C the overshoot after the step up peaks at 85 uV in the reference, 15 uV inside
+the 100 uV band. The deck lifts the peak to 102 uV and Gear at 0.2 ns to 123 uV, so the output
+leaves the band again and the settling reads 1.4325 ns and 1.5617 ns against 1.1751 ns. Gear at 0.1
+ns read 1.4958 ns and 0.3102 pV s there. The figure at that corner hangs on 15 uV of the overshoot,
+and no setting tried there read it within 0.02 ns.
+
+Gear at 0.2 ns took 6% to 15% fewer iterations than the deck, but without bypass an iteration cost
+more, and the six runs took 747 s of CPU against 682 s for the deck. At tt and -40 C Gear at 0.1 ns
+read 1.0523 ns and 0.1358 pV s in 5812 iterations, a 0.4 ns ceiling 1.0610 ns and 0.1370 pV s in
+4543, and trtol 14 at 0.2 ns 1.0597 ns and 0.1479 pV s in 4464. Of these only Gear at 0.1 ns was run
+elsewhere, at ss_cold and at ff_hot at 85 C, where it read 0.9283 ns and 0.1741 pV s in 5472
+iterations at ff_hot. Gear with bypass was not tried, because bypass scatters the glitch by up to
+0.05 pV s, and xmu was not tried.
+
+No setting tried was both cheaper than the deck and within 0.02 ns and 0.02 pV s of the reference in
+all six runs, so the deck keeps the trapezoidal rule, bypass and the 0.1 ns ceiling. Its figures lie
+up to 0.036 ns and 0.041 pV s from the reference in five runs, and 0.257 ns and 0.073 pV s at
+ss_cold and 85 C, against limits of 8 ns and 1.5 pV s. The model bench's settle deck writes its own
+copy of the circuit and was neither changed nor run.
+
 Drawn MSB array
 ---------------
 
