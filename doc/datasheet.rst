@@ -194,7 +194,7 @@ The plot is drawn by layout/plot_layout.py from the GDS.
 Results
 -------
 
-The figures below come from one clean-clone CI run of commit 4a5f3a7, `signoff run` on each
+The figures below come from one clean-clone CI run of commit 826e526, `signoff run` on each
 configuration in signoff/. In the converter benches the MSB array is the netlist extracted from its
 layout, with wiring capacitance, and every other block is its transistor schematic with junction
 areas and the estimated wires and ground network of dac_core. The bias bench alone uses the array's
@@ -245,9 +245,9 @@ schematic.
      - not run
    * - agreement (LSB), 2 samples
      - 0.25
-     - 0.027 and 0.048
-     - 0.027 and 0.020
-     - 0.028 and 0.032
+     - 0.029 and 0.030
+     - 0.032 and 0.033
+     - 0.028 and 0.029
    * - cmp_pairs, 2 samples
      - 0
      - 0 and 0
@@ -265,7 +265,7 @@ schematic.
      - 36
    * - comparator margins, mirror, cascode, follower, chopper (mV), worst of 10 samples
      - 50
-     - 148, 204, 303, 81
+     - 148, 203, 303, 81
      - 210, 383, 70, 86
      - 84, 54, 529, 55
    * - dead_cell errors
@@ -279,7 +279,7 @@ comparators at each size (see Error model), and benches/comparator_offset.sp, ru
 comparator-offset` at tt over ten samples, found sigmas of 38.6 nA at one unit and 38.4 nA at eight,
 against design targets of 50 nA and 200 nA. In pass 3 of the function bench, which cal_sequencer
 drives through d_cosim, every firm pair of the six runs was decided correctly, and the smallest
-measured difference of each run lay 7.8 nA to 145.5 nA above its 500 nA floor. The logic bench ran 344 cases, 263 searches, 61 code
+measured difference of each run lay 1.9 nA to 80.6 nA above its 500 nA floor. The logic bench ran 344 cases, 263 searches, 61 code
 maps and 20 runs of dac_digital, with no failure, and the reset test found no unknown output.
 
 signoff/dac_msb_array.toml found no DRC error in the kit's KLayout deck or in Magic's full rules, an
@@ -333,7 +333,7 @@ dac_msb_array is drawn, 157.2 um by 133.2 um (20,939 um2) with its dummies.
      - 2,700
      - 338
 
-The power bench of the CI run of commit 4a5f3a7 splits the 6.57 mW at tt, with codes alternating between 0 and
+The power bench of the CI run of commit 826e526 splits the 6.57 mW at tt, with codes alternating between 0 and
 1023 at 100 MS/s, as below. The replica cells and their mirror cost 28% of the power to make the
 LSB gain follow the MSB unit (R25).
 
@@ -474,7 +474,7 @@ Crossed corners
 ---------------
 
 signoff/crossings.toml runs the short benches at six corners that cross process, supply, temperature
-and passives. Every row was met in the CI run of commit 4a5f3a7, with the worst figures below.
+and passives. Every row was met in the CI run of commit 826e526, with the worst figures below.
 
 .. list-table::
    :header-rows: 1
@@ -532,16 +532,11 @@ other blocks met their rows at every crossing before and after.
 Simulation cost
 ---------------
 
-The time of each bench in the CI run of commit 4a5f3a7 is given below, summed over its runs from
-the moment each deck was written to the end of its last file. dac.toml ran on all eight cores and
-the other configurations beside it on two, so up to ten runs shared eight cores, nothing else ran on
-the machine, and a run's time there is longer than its CPU time. The last column comes from the
-run of the same commit held to two cores, where three runs shared two cores until crossings.toml
-and dac_msb_array.toml ended, and two after. The function bench of that commit printed the CPU
-time of each pass. On eight cores pass 1 took 2.4 min to 2.6 min, pass 1b 6.5 min to 7.0 min, pass 2
-4.8 min to 5.3 min and pass 3 5.2 min to 5.8 min, 19.0 to 20.4 CPU minutes a run. The bench now
-reads the cells of pass 1b and the staircase of pass 2 in one staircase pass and prints its CPU time
-as staircase_cpu_s beside pass1_cpu_s and pass3_cpu_s.
+The time of each bench in the CI run of commit 826e526 is given below beside the CI run of commit
+4a5f3a7, summed over its runs from the moment each deck was written to the end of its last file.
+dac.toml ran on all eight cores and the other configurations beside it on two, so up to ten runs
+shared eight cores, nothing else ran on the machine, and a run's time there is longer than its CPU
+time. The planted faults run after every row and are not in the table.
 
 .. list-table::
    :header-rows: 1
@@ -549,111 +544,133 @@ as staircase_cpu_s beside pass1_cpu_s and pass3_cpu_s.
    * - Configuration
      - Bench
      - Runs
-     - Summed time, eight cores
-     - Longest run, eight cores
-     - Summed time, two cores
+     - Summed time, 826e526
+     - Longest run, 826e526
+     - Summed time, 4a5f3a7
+     - Longest run, 4a5f3a7
    * - crossings
      - bias
      - 6
+     - 2.8 min
+     - 0.8 min
      - 2.4 min
      - 0.6 min
-     - 6.8 min
    * - crossings
      - comparator
      - 12
+     - 13.8 min
+     - 2.2 min
      - 14.2 min
      - 2.5 min
-     - 21.5 min
    * - crossings
      - comparator_noise
      - 6
+     - 4.3 min
+     - 1.8 min
      - 4.9 min
      - 2.1 min
-     - 6.8 min
    * - crossings
      - full_scale
      - 6
+     - 5.9 min
+     - 1.1 min
      - 6.4 min
      - 1.4 min
-     - 12.0 min
    * - crossings
      - settle
      - 6
+     - 14.3 min
+     - 2.7 min
      - 17.5 min
      - 3.1 min
-     - 25.9 min
    * - dac
      - bias
      - 3
+     - 3.5 min
+     - 1.2 min
      - 4.4 min
      - 1.5 min
-     - 2.0 min
    * - dac
      - comparator
      - 30
+     - 65.9 min
+     - 2.6 min
      - 70.0 min
      - 2.8 min
-     - 53.2 min
    * - dac
      - comparator_noise
      - 3
+     - 2.7 min
+     - 1.0 min
      - 3.0 min
      - 1.1 min
-     - 3.9 min
    * - dac
      - dead_cell
      - 3
+     - 8.4 min
+     - 3.1 min
      - 7.5 min
      - 2.8 min
-     - 3.9 min
    * - dac
      - driver_timing
      - 6
+     - 2.1 min
+     - 0.4 min
      - 2.5 min
      - 0.5 min
-     - 1.2 min
    * - dac
      - full_scale
      - 3
+     - 3.4 min
+     - 1.2 min
      - 4.0 min
      - 1.5 min
-     - 2.9 min
    * - dac
      - function
      - 6
+     - 84.9 min
+     - 14.7 min
      - 131.4 min
      - 23.0 min
-     - 85.1 min
    * - dac
      - logic
      - 1
+     - 1.4 min
+     - 1.4 min
      - 1.6 min
      - 1.6 min
-     - 1.3 min
    * - dac
      - power
      - 1
+     - 6.1 min
+     - 6.1 min
      - 6.6 min
      - 6.6 min
-     - 3.5 min
    * - dac
      - settle
      - 6
+     - 16.9 min
+     - 3.1 min
      - 19.3 min
      - 3.8 min
-     - 15.8 min
    * - dac_msb_array
      - msb_array
      - 3
      - 0.4 min
+     - 0.2 min
+     - 0.4 min
      - 0.1 min
-     - 1.8 min
 
-The whole CI run took 36.3 minutes on eight cores, against the 30 minutes aimed at. The six
-function runs started 10 to 13 minutes into dac.toml, after its 30 comparator runs, and each ran 22
-to 23 minutes. A second clean-clone CI run of the same commit, held to two cores with taskset, took
-90.2 minutes and 177 CPU minutes, under the 100 minutes aimed at and the 120 allowed, and gave the
-same figures and verdicts. Its function runs counted 13.6 to 15.1 CPU minutes each against 19.0 to
-20.4 on eight cores, where eight runs of about 1.8 GB each share one 8 MB cache and the memory.
+The whole CI run of commit 826e526 took 28.5 minutes on eight cores and 201 CPU minutes, against
+36.3 minutes for commit 4a5f3a7 and the 30 minutes aimed at. The summed time of all runs fell from
+296 to 237 minutes, most of it in the function bench. Its six runs started 9.8 to 12.0
+minutes into dac.toml, after the 30 comparator runs, and each ran 13.5 to 14.7 minutes, against 22 to
+23 minutes before. The bench printed 69 s to 94 s for pass 1, 432 s to 490 s for the staircase pass
+and 174 s to 194 s for pass 3, 11.7 to 12.8 CPU minutes a run against 19.0 to 20.4 for commit
+4a5f3a7. Its passes now damp the ringing of the fast poles, read the cells and the staircase in one
+run and mark the logic's edges as breakpoints (doc/design_notes.rst). At tt sample 1 its transients
+took 32,841 iterations in this run, against 55,130 in a run of commit 67f9e2f on an idle machine.
+
+The CI run of commit 4a5f3a7 held to two cores with taskset took 90.2 minutes and 177 CPU minutes.
 The model bench (about 10 CPU minutes a run, twelve runs with its fault) and the OpenROAD flow
 (about 56 CPU minutes) run outside CI.

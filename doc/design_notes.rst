@@ -208,6 +208,13 @@ cores costs 1.35 to 1.45 times its CPU time on two, so at this CPU time the eigh
 take much less than 31 minutes. The comparator runs that come before the function runs in the rows' order and pass 3 are
 the next places to cut.
 
+The CI run of commit 826e526, with the passes below, took 28.5 minutes on eight cores and 201 CPU
+minutes. The six function runs again started 9.8 to 12.0 minutes into dac.toml, after the 30
+comparator runs, and each now ran 13.5 to 14.7 minutes. The summed time of all runs fell from 296 to
+237 minutes, of which the function bench gave 46 and the comparator deck 4. Every row kept its
+verdict. The agreement and the firm pairs of pass 3 moved, because the search now ranks the cells
+on pass 1 readings without the ringing described below.
+
 Line readings of passes 1 and 3
 -------------------------------
 

@@ -29,7 +29,7 @@ netlist, while the other blocks are still transistor schematics.
 ## Results
 
 The transistor and logic figures below come from one clean-clone CI run (`bash .ci/run`, which runs
-`signoff run` on each configuration in signoff/) of commit 4a5f3a7. In the converter benches the MSB
+`signoff run` on each configuration in signoff/) of commit 826e526. In the converter benches the MSB
 array is the netlist extracted from its layout by Magic, with wiring capacitance, and every other
 block is its transistor schematic with junction areas and the estimated wires and ground network of
 spice/dac_core.spice. The locked corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C) and ff_hot
@@ -44,9 +44,9 @@ flow run outside CI, and their figures name their own runs.
 | cmp_noise_group | at most 666.6 nA | 54.1 to 62.2 nA | CI, three corners, estimate from .noise |
 | settle | at most 8 ns | 0.92 to 1.43 ns | CI, three corners at -40 C and 85 C, extracted array |
 | power | at most 10 mW | 6.57 mW | CI, tt, extracted array |
-| function_tt | at most 0.25 LSB | 0.027 and 0.048 LSB | CI, tt, 2 samples, extracted array against the model |
-| agreement | at most 0.25 LSB | 0.020 to 0.048 LSB | CI, three corners, 2 samples, extracted array against the model |
-| cmp_pairs | 0 errors | 0 in all 6 runs, margins 7.8 to 145.5 nA | CI, three corners, 2 samples, extracted array, pass 3 run by cal_sequencer in d_cosim |
+| function_tt | at most 0.25 LSB | 0.029 and 0.030 LSB | CI, tt, 2 samples, extracted array against the model |
+| agreement | at most 0.25 LSB | 0.028 to 0.033 LSB | CI, three corners, 2 samples, extracted array against the model |
+| cmp_pairs | 0 errors | 0 in all 6 runs, margins 1.9 to 80.6 nA | CI, three corners, 2 samples, extracted array, pass 3 run by cal_sequencer in d_cosim |
 | logic_bench, logic_cases | 0 failures, at least 200 cases | 0 failures in 344 cases | CI, RTL against the Python model |
 | reset | 0 unknown outputs | 0 | CI, Icarus reset test of dac_digital |
 | inl, dnl | at most 0.5 LSB | 0.18 to 0.25 LSB and 0.24 to 0.31 LSB | error model, 1000 trials, three corners, 2 samples, outside CI |
@@ -69,7 +69,7 @@ Rows of the project's own hold the findings of the design review at the same cor
 
 ![staircase](doc/staircase.png)
 
-The plot shows the 32-code staircase of tt sample 1 from the CI run of commit 4a5f3a7, measured on
+The plot shows the 32-code staircase of tt sample 1 from the CI run of commit 826e526, measured on
 the whole circuit by the function bench and predicted by the model from the single-cell currents of
 the same run. `make run` writes the same plot.
 
