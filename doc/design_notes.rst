@@ -288,9 +288,9 @@ The transient iterations fell from 5876 to 2341 and from 6001 to 2417 in pass 1,
 13316 and from 18412 to 13491 in pass 3. A second pair at tt sample 1 took 93.9 s and 53.4 s for
 pass 1 and 323.3 s and 242.2 s for pass 3. Pass 1 therefore costs 40% to 43% less and pass 3 23%
 to 25% less, short of the third aimed at, and about 2250 of the points of pass 3 still come from the
-4 ns ceiling. In the second samples of tt and
-ss_cold, run without the former settings beside them, pass 1 read within 0.06 nA and 0.05 nA and
-pass 3 within 0.10 nA and 0.26 nA on the same terms. The former pass 3 records serve as reference,
+4 ns ceiling. In the second samples of tt and ss_cold, run without the former settings beside
+them, pass 1 read within 0.06 nA and 0.05 nA and pass 3 within 0.10 nA and 0.26 nA on the same
+terms. The former pass 3 records serve as reference,
 because bypass leaves their differences within 0.05 nA of a run without it.
 
 On the same pairs every pass 3 answer stayed as it was, and no pass 3 log held a time reversal above
