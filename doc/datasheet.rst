@@ -672,5 +672,7 @@ run and mark the logic's edges as breakpoints (doc/design_notes.rst). At tt samp
 took 32,841 iterations in this run, against 55,130 in a run of commit 67f9e2f on an idle machine.
 
 The CI run of commit 4a5f3a7 held to two cores with taskset took 90.2 minutes and 177 CPU minutes.
+No run of commit 826e526 held to two cores was finished. No bench of it does more work than in
+commit 4a5f3a7, so its two-core time stays under that figure.
 The model bench (about 10 CPU minutes a run, twelve runs with its fault) and the OpenROAD flow
 (about 56 CPU minutes) run outside CI.
