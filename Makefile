@@ -6,7 +6,7 @@ MODULES := cal_search code_map cal_sequencer dac_digital
 RTL := $(MODULES:%=rtl/%.sv)
 RUN_DIR := $(BUILD)/signoff/dac.sim.function/spec/function/tt_sample_1
 
-.PHONY: all build rtl synth run test pytest signoff logic-bench dead-cell comparator-offset model-sweep model-plots flow flow-image flow-sweep clean
+.PHONY: all build rtl synth run test pytest signoff logic-bench dead-cell comparator-offset model-plots flow flow-image clean
 
 all: build
 
@@ -48,21 +48,10 @@ dead-cell:
 comparator-offset:
 	$(SIGNOFF) sim signoff/dac.toml comparator_offset --corner tt --samples 10 -j 2
 
-# the error model bench at every corner of its rows, two runs at a time; not part of CI
-# Each signoff sim empties the run folders of the one before, so the first sample's log of each
-# corner is kept for the plots.
-MODEL_RUNS := $(BUILD)/signoff/model.sim.model/spec/model
-MODEL_LOGS := $(BUILD)/model_sweep
+# folders that each hold a command.log of the model bench at tt, ss_cold and ff_hot
+MODEL_LOGS ?= $(BUILD)/model_logs
 
-model-sweep: build
-	mkdir -p $(MODEL_LOGS)
-	for corner in tt ss_cold ff_hot; do \
-	  $(SIGNOFF) sim signoff/sweep/model.toml model --corner $$corner -j 2 || exit 1; \
-	  mkdir -p $(MODEL_LOGS)/$$corner; \
-	  cp $(MODEL_RUNS)/$${corner}_sample_1/command.log $(MODEL_LOGS)/$$corner/; \
-	done
-
-# the model plots of the datasheet, from the kept logs of model-sweep
+# the model plots of the datasheet, from kept logs of the model bench
 model-plots:
 	$(PYTHON) benches/plot_model.py doc tt $(MODEL_LOGS)/tt ss_cold $(MODEL_LOGS)/ss_cold ff_hot $(MODEL_LOGS)/ff_hot
 
@@ -79,10 +68,6 @@ flow:
 # the committed picture of the routed block
 flow-image:
 	$(PYTHON_EXE) flow/image.py $(FLOW_RUN) $(FLOW_TOP) doc/flow.png
-
-# the flow bench through signoff, about 35 minutes; not part of CI
-flow-sweep: build
-	$(SIGNOFF) sim signoff/sweep/flow.toml flow --corner tt
 
 # the MSB array's GDS, drawn by Magic in batch
 .PHONY: layout

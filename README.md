@@ -109,8 +109,10 @@ failure stands in signoff/pending, which lists each unmet row and each part not 
 | signoff/dac.toml | models | every bench at the corners and mismatch samples of signoff/dac.limits.toml, the specification's limits, with the MSB array extracted, and the rows of the project's own |
 | signoff/dac_msb_array.toml | analog | DRC, LVS and extraction of the drawn MSB array, and its full-scale current alone |
 | signoff/crossings.toml | models | the short benches at six crossed corners of process, supply, temperature and passives |
-| signoff/sweep/model.toml | models | the error model bench and its comparator fault, run by `make model-sweep` and not by CI |
-| signoff/sweep/flow.toml | models | the OpenROAD flow bench of dac_digital, run by `make flow-sweep` and not by CI |
+
+The error model bench (benches/model.py) and the OpenROAD flow (`make flow`) are in no configuration
+yet, because each is longer than CI can run, so rows inl, dnl, route, setup_slack and hold_slack stay
+open in signoff/pending with that reason.
 
 ## Logic flow
 
