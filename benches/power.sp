@@ -55,24 +55,25 @@ let replica = replica + abs(@m.xdac.xcore.xbias.xmd14.msky130_fd_pr__pfet_01v8_l
 let replica = replica + abs(@m.xdac.xcore.xbias.xmd15.msky130_fd_pr__pfet_01v8_lvt[id])
 set replica = "$&replica"
 
-* supply currents over 20 cycles
+* dac_core from its supplies over 20 cycles
+* benches/power_post.py adds the power of dac_digital in the same conversion.
 tran 1n 250n 0 1n
 meas tran iavdd avg i(vavdd) from=50n to=250n
 meas tran idvdd avg i(vdvdd) from=50n to=250n
 meas tran supply avg v(avdd) from=50n to=250n
 let power = -(iavdd + idvdd) * supply * 1e3
-echo "p_mw = $&power"
+echo "p_core_mw = $&power"
 
 * power split
 let loads = @rloadp[i] + @rloadn[i]
 meas tran iloads avg loads from=50n to=250n
 let output_mw = abs(iloads) * supply * 1e3
 let replica_mw = $replica * supply * 1e3
-let digital_mw = -idvdd * supply * 1e3
-let bias_mw = power - output_mw - replica_mw - digital_mw
+let drivers_mw = -idvdd * supply * 1e3
+let bias_mw = power - output_mw - replica_mw - drivers_mw
 echo "p_output_mw = $&output_mw"
 echo "p_replica_mw = $&replica_mw"
-echo "p_digital_mw = $&digital_mw"
+echo "p_drivers_mw = $&drivers_mw"
 echo "p_bias_mw = $&bias_mw"
 .endc
 .end

@@ -99,8 +99,8 @@ Build everything from source and run the tests and the sign-off, as CI does:
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine, together with ngspice,
-Icarus Verilog 13, Yosys with read_slang, Magic, Netgen, OpenROAD-flow-scripts at $FLOW_HOME, GNU
-make and Python 3 with numpy, pytest and matplotlib. CI gives each configuration in signoff/ one
+Icarus Verilog 13, Yosys with read_slang, OpenSTA (sta), Magic, Netgen, OpenROAD-flow-scripts at
+$FLOW_HOME, GNU make and Python 3 with numpy, pytest and matplotlib. CI gives each configuration in signoff/ one
 `signoff run` and one verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failure stands in signoff/pending, which lists each unmet row and each part not yet built.
 
