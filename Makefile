@@ -4,6 +4,11 @@ BUILD := build
 
 MODULES := cal_search code_map cal_sequencer dac_digital
 RTL := $(MODULES:%=rtl/%.sv)
+
+# the kit's standard cells, of which dac_digital instantiates the clock gate
+CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+CELL_MODELS := -l $(CELLS)/verilog/primitives.v -l $(CELLS)/verilog/sky130_fd_sc_hd.v
+LIBERTY_TT := $(CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 RUN_DIR := $(BUILD)/signoff/dac.sim.function/spec/function/tt_sample_1
 
 .PHONY: all build rtl synth run test pytest signoff logic-bench dead-cell comparator-offset model-plots flow flow-image clean
@@ -21,14 +26,14 @@ $(BUILD)/rtl/dac_digital_tb.vvp: $(RTL) tb/dac_digital_tb.sv
 
 $(BUILD)/rtl/%.vvp:
 	mkdir -p $(dir $@)
-	iverilog -g2012 -I tb -s $* -o $@ $^
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -I tb -s $* -o $@ $^ $(CELL_MODELS)
 
 # synthesis check of every module, no latch allowed
 synth: $(MODULES:%=$(BUILD)/synth/%.json)
 
 $(BUILD)/synth/%.json: $(RTL)
 	mkdir -p $(dir $@)
-	TMPDIR=/tmp yosys -q -l $(BUILD)/synth/$*.log -p "read_slang $(RTL) --top $*; synth -top $*; check -assert; select -assert-none t:\$$dlatch t:\$$_DLATCH_*; stat; write_json $@"
+	TMPDIR=/tmp yosys -q -l $(BUILD)/synth/$*.log -p "read_liberty -lib $(LIBERTY_TT); read_slang $(RTL) --top $*; synth -top $*; check -assert; select -assert-none t:\$$dlatch t:\$$_DLATCH_*; stat; write_json $@"
 
 logic-bench: rtl
 	@$(PYTHON) tb/run_logic.py

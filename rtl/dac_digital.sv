@@ -50,8 +50,18 @@ module dac_digital (
   end
   assign bypass = bypass_sync[1];
 
+  // calibration clock
+  // cal_search and cal_sequencer hold still while codes are converted, so the kit's integrated
+  // clock gate stops their clock in CONVERT. Their thousand flip-flops would otherwise draw about
+  // 5 mW of clock power for nothing.
+  mode_t mode;
+  logic  calibration_clock;
+
+  sky130_fd_sc_hd__dlclkp_1 calibration_gate (
+      .CLK(CLK), .GATE(mode != CONVERT), .GCLK(calibration_clock)
+  );
+
   // search and comparator sequence
-  mode_t        mode;
   logic         start;
   logic         search_busy;
   logic         search_done;
@@ -65,13 +75,13 @@ module dac_digital (
   logic [35:0]  compared;
 
   cal_search search (
-      .clk(CLK), .rst_n, .start, .busy(search_busy), .done(search_done),
+      .clk(calibration_clock), .rst_n, .start, .busy(search_busy), .done(search_done),
       .cala_select, .calb_select, .cmp_request, .cmp_valid, .cmp_diode_larger,
       .group_map(search_map)
   );
 
   cal_sequencer sequencer (
-      .clk(CLK), .rst_n, .calibrate(mode == CALIBRATE), .idle(sequencer_idle),
+      .clk(calibration_clock), .rst_n, .calibrate(mode == CALIBRATE), .idle(sequencer_idle),
       .cmp_request, .cala_select, .calb_select, .cmp_valid, .cmp_diode_larger, .compared,
       .ca(CA), .cb(CB), .cken(CKEN), .cmpclk(CMPCLK), .cmprst(CMPRST), .chop(CHOP), .pd(PD),
       .q(Q)

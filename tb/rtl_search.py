@@ -1,4 +1,5 @@
 import argparse
+import os
 import re
 import shutil
 import subprocess
@@ -21,6 +22,19 @@ class BenchError(RuntimeError):
     pass
 
 
+# functional models of the kit's cells, for the clock gate that dac_digital instantiates
+def kit_models():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT is not set, so the kit's cell models cannot be found")
+    folder = Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+    models = [folder / "primitives.v", folder / "sky130_fd_sc_hd.v"]
+    missing = [str(model) for model in models if not model.is_file()]
+    if missing:
+        raise BenchError(f"missing cell models: {', '.join(missing)}")
+    return models
+
+
 def require_tools(*tools):
     missing = [tool for tool in tools if shutil.which(tool) is None]
     if missing:
@@ -29,7 +43,13 @@ def require_tools(*tools):
 
 def compile_bench(top, sources, output):
     require_tools("iverilog", "vvp")
-    command = ["iverilog", "-g2012", "-I", str(ROOT / "tb"), "-s", top, "-o", str(output), *(str(source) for source in sources)]
+    # The cell models are read as libraries, so only the cells in use are elaborated, and with no
+    # unit delay, so a gated clock moves in the same time step as its source.
+    libraries = []
+    for model in kit_models():
+        libraries += ["-l", str(model)]
+    command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-I", str(ROOT / "tb"), "-s", top,
+               "-o", str(output), *(str(source) for source in sources), *libraries]
     run = subprocess.run(command, capture_output=True, text=True)
     if run.returncode != 0 or not Path(output).exists():
         raise BenchError(f"compile of {top} failed:\n{run.stdout}{run.stderr}")
