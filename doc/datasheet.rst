@@ -127,6 +127,12 @@ two switch paths of every driver leave its slave latch at the same moment, so an
 outgoing cell hand over their current together at a major carry. An MSB cell in group G(2^k) follows
 code bit 5+k and LSB bit k follows code bit k.
 
+cal_search and cal_sequencer take their clock through the kit's integrated clock gate
+sky130_fd_sc_hd__dlclkp_1, which is open in reset and calibration and closed in normal and bypass
+operation. While codes are converted only code_map and the mode, reset and BYPASS registers take
+CLK, 87 of the 1086 flip-flops of dac_digital. The two blocks are idle when the gate closes, and a
+new calibration starts on the first edge that the gate passes again.
+
 Before calibration the fixed map takes G16 from cells 0 to 15, G8 from 16 to 23, G4 from 24 to 27,
 G2 from 28 and 29 and G1 from cell 30, and leaves cells 31 to 35 off. The cell numbers follow the
 common-centroid grid of dac_msb_array.
@@ -447,8 +453,11 @@ Logic flow
 `make flow` runs the kit's stock OpenROAD flow on dac_digital at 100 MHz, platform sky130hd, with
 the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty of sky130_fd_sc_hd and a 5%
 derate. The driver lines are constrained against the falling edge of CLK with the dac_clock delay
-and the driver window that the driver_timing rows hold. Its run at commit 5bb87ff, outside CI on a
-busy machine, took 50 minutes and 56 CPU minutes.
+and the driver window that the driver_timing rows hold. Its run at commit c39789f, outside CI,
+took 25.6 minutes and 46 CPU minutes on two threads. The die is 429.8 um square with 64,068 um2 of
+cells. Clock tree synthesis built 109 buffers under the clock gate for the 999 flip-flops of
+cal_search and cal_sequencer, and 9 for the 87 others on CLK, with 6 delay buffers ahead of them to
+match the latency behind the gate.
 
 .. list-table::
    :header-rows: 1
@@ -461,10 +470,46 @@ busy machine, took 50 minutes and 56 CPU minutes.
      - 0
    * - setup_slack (ns), worst of slow and fast
      - at least 0
-     - -1.53, missed at the slow corner
+     - -1.611, missed at the slow corner
    * - hold_slack (ns), worst of slow and fast
      - at least 0
-     - +0.074
+     - +0.037
+
+The worst paths of each corner, from the path report of the routed block with its SPEF, are given
+below. Setup fails only at CKEN and CHOP, whose falling-edge flip-flops carry an output delay
+counted from the next rising edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Check
+     - Worst endpoint
+     - Slack (ns)
+   * - slow
+     - setup
+     - CKEN, from sequencer.cken
+     - -1.611
+   * - slow
+     - setup, registers
+     - search.tag[122]
+     - +1.745
+   * - slow
+     - hold
+     - reset_sync[0] removal, from RST_N
+     - +0.037
+   * - slow
+     - clock gate enable, setup
+     - calibration_gate, from mode
+     - +4.480
+   * - fast
+     - setup
+     - CKEN, from sequencer.cken
+     - -0.583
+   * - fast
+     - hold
+     - conversion.en[24] removal, from reset_sync[1]
+     - +0.069
 
 .. image:: flow.png
 

@@ -1095,3 +1095,57 @@ step back by -0.33 pV s and -0.22 pV s, against 0.34 pV s from the settle bench 
 step 40 ns later, well clear of the first latched code, gave the same -1.07 pV s, so the glitch is
 the drivers' mismatch and not the start of the deck. The error model takes the skew of both steps,
 and the SFDR at ss_cold fell to 72.7 dBc and 78.0 dBc against 81.3 dBc and 81.6 dBc at tt.
+
+Power of the logic
+------------------
+
+The power bench simulated dac_core alone, with the logic's outputs as sources, so no row counted
+dac_digital, and the README gave dac_core's 6.57 mW as the converter's power. The bench now adds
+dac_digital in the same conversion, from its netlist synthesised onto sky130_fd_sc_hd and run
+through reset, calibration and 200 cycles of codes alternating 0 and 1023, with OpenSTA's
+report_power on the recorded activity and the kit's tt Liberty. At commit 5600148 `signoff sim` of
+the power bench at tt gave 14.57 mW against the 10 mW row, 6.57 mW of dac_core and 8.00 mW of
+dac_digital. Its report put the logic in its registers and their clock tree:
+
+.. code-block:: text
+
+   Sequential           4.545114e-03 1.470392e-05 1.238699e-08 4.559830e-03  57.0%
+   Clock                1.954864e-03 1.006157e-03 1.381756e-09 2.961023e-03  37.0%
+
+All 1086 flip-flops took the 100 MHz clock while codes were converted, although 999 of them belong
+to cal_search and cal_sequencer, which hold still once READY is high. The kit's integrated clock
+gate sky130_fd_sc_hd__dlclkp_1 now gives those two blocks a calibration clock that runs in START,
+CALIBRATE and RELEASE and stops in CONVERT. RELEASE ends only once the sequencer reports idle, so
+both blocks sit in their idle state, where no register takes a new value, before the gate closes,
+and a calibration starts on the first edge that the gate passes. The logic bench ran its 344 cases
+with no failure and the reset test found no unknown output. The gate-level bench of the power
+measurement checks every code of its window. logic_power then gave 1.19 mW for dac_digital at tt,
+and the planted fault, whose gate decodes START in place of CONVERT, gave 8.01 mW on a patched copy.
+
+The first estimate put a single clkbuf_16 on the clock pin. The gated net was then driven by the
+clock gate alone, and with the gate held open the thousand calibration flip-flops saw slews far
+beyond the Liberty's tables. OpenSTA gave them 1.93 mW of internal power against 4.55 mW on the
+ungated clock, so a gate that never closed read 2.73 mW against 5.75 mW with no gate. A tree of
+clkbuf_4 leaves for every 16 sinks under a clkbuf_16 root removed that, and gave 6.17 mW without
+the gate and 1.04 mW with it. The flow's clock tree synthesis in the run below builds clkbuf_16
+leaves of about ten sinks, so the estimate now builds the same, which gives the 8.00 mW and
+1.19 mW above.
+
+The flow was run once on the gated logic, `make flow` at commit c39789f outside CI, in 25.6
+minutes wall and 46 CPU minutes. The clock gate came through synthesis, clock tree synthesis built
+a tree of 109 buffers under the gate for its 999 sinks, and OpenSTA timed the gate's enable as a
+clock gating check with 4.480 ns of setup slack at the slow corner. Setup still fails only at CKEN
+(-1.611 ns) and CHOP (-1.203 ns), against -1.556 ns and -1.18 ns before, because both now leave
+flip-flops behind the gate's delay. Every path between the gated registers and the others met, the
+worst by 3.879 ns of setup and 0.208 ns of hold, and the worst hold of the block fell from
++0.090 ns to +0.037 ns, the removal check of reset_sync[0] from RST_N at the slow corner.
+
+The routed netlist of that run was simulated through the same bench and given to OpenROAD's
+report_power with its own SPEF. In zero-delay simulation its registers raced the clock tree's
+buffers and the calibration never ended, so the kit's unit delay of the registers was set to
+100 ps, which the power bench now uses as well. The routed logic drew 1.69 mW against the
+estimate's 1.19 mW. Its clock cells took 0.53 mW, among them six clkbuf_16 delay buffers that the
+tree synthesis put on the ungated registers to match the latency behind the gate (0.13 mW). Its 153
+output buffers took 0.27 mW and the 263 buffers that repair added 0.13 mW, and the routed wires load
+every net more than the Liberty's wire load model does. With the routed logic the converter draws
+8.26 mW at tt, inside the power row, and dac_digital stays inside its 2 mW.

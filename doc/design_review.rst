@@ -247,7 +247,7 @@ were taken into the design. The last column names the test or run that covers ea
        of dac_bias (about 30,000 um2), the comparator mirror (8,000 um2) and its MIM (2,700 um2)
        add up to four to seven times the gate area that an MSB array matched by area alone would
        need (about 6,500 um2 at a sigma_u of 0.74%, 12,000 um2 at 1%), and the 16 replica cells
-       draw 1.84 mW of the 6.57 mW at tt.
+       draw 1.84 mW of dac_core's 6.57 mW at tt.
      - area and power, no row
      - Kept for this revision, because the replica makes the LSB gain follow the MSB unit at every
        corner with no trim (R9, R16). An LSB gain trim on the same comparator, with the LSB array
@@ -255,4 +255,10 @@ were taken into the design. The last column names the test or run that covers ea
        of its area. The datasheet gives the gate area of every block and the power split.
      - layout/block_area.py sums the gate, capacitor and resistor area of each block's schematic,
        with tests/test_block_area.py. The power bench prints the split at tt as p_output_mw,
-       p_replica_mw, p_digital_mw and p_bias_mw.
+       p_replica_mw, p_drivers_mw and p_bias_mw.
+   * - R32
+     - The power bench counted dac_core alone, while all 1086 flip-flops of dac_digital stayed
+       clocked in conversion, 14.6 mW at tt in all.
+     - blocks power
+     - cal_search and cal_sequencer on a clock gated off in CONVERT
+     - power, dac_digital_power, fault clock_gate_enable

@@ -51,7 +51,7 @@ flow run outside CI, and their figures name their own runs.
 | reset | 0 unknown outputs | 0 | CI, Icarus reset test of dac_digital |
 | inl, dnl | at most 0.5 LSB | 0.18 to 0.25 LSB and 0.24 to 0.31 LSB | error model, 1000 trials, three corners, 2 samples, outside CI |
 | inl_stretch, sfdr (stretch) | 0.3 LSB, 62 dBc | 0.25 LSB and 72.7 dBc at worst | error model, as above |
-| route, setup_slack, hold_slack | 0, at least 0 ns, at least 0 ns | 0, -1.53 ns (missed), +0.074 ns | `make flow` of dac_digital at commit 5bb87ff, slow and fast corners with a 5% derate, outside CI |
+| route, setup_slack, hold_slack | 0, at least 0 ns, at least 0 ns | 0, -1.611 ns (missed), +0.037 ns | `make flow` of dac_digital at commit c39789f, slow and fast corners with a 5% derate, outside CI |
 
 Rows of the project's own hold the findings of the design review at the same corners.
 
@@ -124,23 +124,25 @@ ss_100C_1v60 and ff_n40C_1v95 Liberty as its slow and fast corners, reads the SD
 tree synthesis so that the port budgets count from the built tree, and repairs timing there. After
 extraction it writes the worst setup and hold slack of each corner to 6_corners.rpt, and
 flow/figures.py prints the worst of the two corners and the violations left by the detailed router.
-`make flow-image` draws doc/flow.png from the routed GDS. The bench flow in signoff/dac.toml runs
-the same target in its own run folder. Until rtl/dac_digital.sv is built the flow runs on
-cal_search as a trial, and prints its figures as trial_route_violations, trial_setup_slack_ns and
-trial_hold_slack_ns, so the rows route, setup_slack and hold_slack are not judged on a part of the
-logic.
+`make flow-image` draws doc/flow.png from the routed GDS. The flow is in no configuration yet
+(signoff/pending, flow). flow/figures.py prints the figures of any other top as
+trial_route_violations, trial_setup_slack_ns and trial_hold_slack_ns, so that a trial run of one
+block is never judged as the whole logic.
 
-| Top | Die | Route violations | Setup slack | Hold slack | Run time on 2 threads |
-|---|---|---|---|---|---|
-| cal_search | 360 um by 360 um, 49,300 um2 of cells | 0 | -1.157 ns, slow corner | 0.144 ns, slow corner | 33 min, 57 CPU min |
-| code_map | 6,100 um2 of cells | 0 | 2.797 ns, slow corner | 0.549 ns, fast corner | 3.7 min, 4.5 CPU min |
+cal_search and cal_sequencer run on calibration_clock, which the kit's integrated clock gate
+sky130_fd_sc_hd__dlclkp_1 (instance calibration_gate) takes from CLK and stops while codes are
+converted. Clock tree synthesis builds a tree of its own under the gate, and OpenSTA times the
+gate's enable as a clock gating check from the cell's Liberty, so the SDC names no generated clock.
 
-The setup miss of cal_search is the read of the order array by a computed index into the tag
-comparators, which R24 of the design review asks to register. Routing takes most of the run time.
-The router finds its pin access three times, for the global route, the detailed route and the
-second detailed route after antenna repair, at about 4 minutes each, and its passes over the 630
-registers and 3,700 other cells take 10 minutes more. Timing repair of the failing paths takes
-another 6 minutes.
+| Top | Commit | Die | Route violations | Setup slack | Hold slack | Run time on 2 threads |
+|---|---|---|---|---|---|---|
+| dac_digital | c39789f | 429.8 um by 429.8 um, 64,068 um2 of cells | 0 | -1.611 ns, slow corner | +0.037 ns, slow corner | 25.6 min, 46 CPU min |
+
+Setup fails only at the output ports CKEN (-1.611 ns) and CHOP (-1.203 ns). Both leave falling-edge
+flip-flops of cal_sequencer, and their 5 ns output delay counts from the next rising edge, which
+leaves nothing for the flip-flop. The worst register path meets by 1.745 ns, and every path between
+the gated registers and the others by at least 3.879 ns of setup and 0.208 ns of hold. Detailed
+routing takes 17 of the 25.6 minutes and the global router's pin access another 4.
 
 D, EN and L are timed against the falling edge of CLK, which dac_clock carries to the drivers'
 latches. Their output delay is the setup minus the shortest clock delay at most (0.05 ns), and at
