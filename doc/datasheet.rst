@@ -200,7 +200,7 @@ The plot is drawn by layout/plot_layout.py from the GDS.
 Results
 -------
 
-The figures below come from one clean-clone CI run of commit 826e526, `signoff run` on each
+The figures below come from one clean-clone CI run of commit 7bbd55e, `signoff run` on each
 configuration in signoff/. In the converter benches the MSB array is the netlist extracted from its
 layout, with wiring capacitance, and every other block is its transistor schematic with junction
 areas and the estimated wires and ground network of dac_core. The bias bench alone uses the array's
@@ -244,9 +244,14 @@ schematic.
      - 0.23
      - 0.38
      - 0.18
-   * - power (mW)
+   * - power of dac_core and dac_digital (mW)
      - 10
-     - 6.57
+     - 7.76
+     - not run
+     - not run
+   * - dac_digital_power (mW), OpenSTA estimate
+     - 2
+     - 1.19
      - not run
      - not run
    * - agreement (LSB), 2 samples
@@ -291,7 +296,8 @@ maps and 20 runs of dac_digital, with no failure, and the reset test found no un
 signoff/dac_msb_array.toml found no DRC error in the kit's KLayout deck or in Magic's full rules, an
 LVS match of 312 devices, and a full-scale current of 2.048 mA to 2.051 mA from 32 extracted cells
 alone at the three corners. The planted faults were each caught: the crossed calibration routing by
-LVS, the cascode gates on VBN by full_scale and the fold pairing by the logic bench.
+LVS, the cascode gates on VBN by full_scale, the fold pairing by the logic bench, and the clock gate
+enable that decodes START in place of CONVERT by dac_digital_power, which read 8.01 mW.
 
 Area and power
 --------------
@@ -339,9 +345,13 @@ dac_msb_array is drawn, 157.2 um by 133.2 um (20,939 um2) with its dummies.
      - 2,700
      - 338
 
-The power bench of the CI run of commit 826e526 splits the 6.57 mW at tt, with codes alternating between 0 and
-1023 at 100 MS/s, as below. The replica cells and their mirror cost 28% of the power to make the
-LSB gain follow the MSB unit (R25).
+The power bench of the CI run of commit 7bbd55e splits the 7.76 mW at tt, with codes alternating
+between 0 and 1023 at 100 MS/s, as below. dac_core's shares come from its supply currents on
+transistors. dac_digital's share comes from OpenSTA's report_power with the tt Liberty, on its
+netlist synthesised by Yosys and run through reset, calibration and 200 cycles of the same codes
+in Icarus, with a clock tree of clkbuf_16 leaves of ten sinks, as the flow builds, and the
+Liberty's wire load model. The replica cells and their mirror cost 24% of the power to make the LSB
+gain follow the MSB unit (R25).
 
 .. list-table::
    :header-rows: 1
@@ -356,8 +366,22 @@ LSB gain follow the MSB unit (R25).
      - 0.59
    * - bias, LSB diode and the comparator powered down
      - 0.40
+   * - dac_digital, registers
+     - 0.45
+   * - dac_digital, combinational cells and output ports
+     - 0.48
+   * - dac_digital, clock tree
+     - 0.26
    * - total
-     - 6.57
+     - 7.76
+
+dac_core was planned at 7.9 mW, which leaves 2.1 mW of the power row, and the row dac_digital_power
+holds the logic to 2 mW of it. While codes are converted only 87 flip-flops of dac_digital take the
+clock, and the 999 of cal_search and cal_sequencer sit behind the closed clock gate. The routed
+netlist of the flow run of commit c39789f, simulated through the same bench and given to OpenROAD
+with its SPEF, drew 1.69 mW. Its clock tree carries six clkbuf_16 delay buffers that match the
+latency behind the gate, its output buffers are larger, and its routed wires load every net more
+than the wire load model does. With that figure the converter draws 8.26 mW at tt.
 
 Error model
 -----------
@@ -519,7 +543,7 @@ Crossed corners
 ---------------
 
 signoff/crossings.toml runs the short benches at six corners that cross process, supply, temperature
-and passives. Every row was met in the CI run of commit 826e526, with the worst figures below.
+and passives. Every row was met in the CI run of commit 7bbd55e, with the worst figures below.
 
 .. list-table::
    :header-rows: 1
@@ -577,8 +601,8 @@ other blocks met their rows at every crossing before and after.
 Simulation cost
 ---------------
 
-The time of each bench in the CI run of commit 826e526 is given below beside the CI run of commit
-4a5f3a7, summed over its runs from the moment each deck was written to the end of its last file.
+The time of each bench in the CI run of commit 7bbd55e is given below beside the CI run of commit
+826e526, summed over its runs from the moment each deck was written to the end of its last file.
 dac.toml ran on all eight cores and the other configurations beside it on two, so up to ten runs
 shared eight cores, nothing else ran on the machine, and a run's time there is longer than its CPU
 time. The planted faults run after every row and are not in the table.
@@ -589,135 +613,140 @@ time. The planted faults run after every row and are not in the table.
    * - Configuration
      - Bench
      - Runs
+     - Summed time, 7bbd55e
+     - Longest run, 7bbd55e
      - Summed time, 826e526
      - Longest run, 826e526
-     - Summed time, 4a5f3a7
-     - Longest run, 4a5f3a7
    * - crossings
      - bias
      - 6
+     - 3.0 min
+     - 0.7 min
      - 2.8 min
      - 0.8 min
-     - 2.4 min
-     - 0.6 min
    * - crossings
      - comparator
      - 12
+     - 15.6 min
+     - 2.6 min
      - 13.8 min
      - 2.2 min
-     - 14.2 min
-     - 2.5 min
    * - crossings
      - comparator_noise
      - 6
+     - 5.9 min
+     - 3.0 min
      - 4.3 min
      - 1.8 min
-     - 4.9 min
-     - 2.1 min
    * - crossings
      - full_scale
      - 6
+     - 7.0 min
+     - 1.4 min
      - 5.9 min
      - 1.1 min
-     - 6.4 min
-     - 1.4 min
    * - crossings
      - settle
      - 6
+     - 17.3 min
+     - 3.3 min
      - 14.3 min
      - 2.7 min
-     - 17.5 min
-     - 3.1 min
    * - dac
      - bias
      - 3
+     - 4.2 min
+     - 1.6 min
      - 3.5 min
      - 1.2 min
-     - 4.4 min
-     - 1.5 min
    * - dac
      - comparator
      - 30
+     - 76.9 min
+     - 2.8 min
      - 65.9 min
      - 2.6 min
-     - 70.0 min
-     - 2.8 min
    * - dac
      - comparator_noise
      - 3
+     - 3.1 min
+     - 1.2 min
      - 2.7 min
      - 1.0 min
-     - 3.0 min
-     - 1.1 min
    * - dac
      - dead_cell
      - 3
+     - 9.4 min
+     - 3.5 min
      - 8.4 min
      - 3.1 min
-     - 7.5 min
-     - 2.8 min
    * - dac
      - driver_timing
      - 6
+     - 2.4 min
+     - 0.5 min
      - 2.1 min
      - 0.4 min
-     - 2.5 min
-     - 0.5 min
    * - dac
      - full_scale
      - 3
+     - 4.2 min
+     - 1.5 min
      - 3.4 min
      - 1.2 min
-     - 4.0 min
-     - 1.5 min
    * - dac
      - function
      - 6
+     - 95.5 min
+     - 16.3 min
      - 84.9 min
      - 14.7 min
-     - 131.4 min
-     - 23.0 min
    * - dac
      - logic
      - 1
-     - 1.4 min
-     - 1.4 min
      - 1.6 min
      - 1.6 min
+     - 1.4 min
+     - 1.4 min
+   * - dac
+     - logic_power
+     - 1
+     - 0.6 min
+     - 0.6 min
+     - not in that run
+     - not in that run
    * - dac
      - power
      - 1
+     - 7.8 min
+     - 7.8 min
      - 6.1 min
      - 6.1 min
-     - 6.6 min
-     - 6.6 min
    * - dac
      - settle
      - 6
+     - 19.0 min
+     - 3.5 min
      - 16.9 min
      - 3.1 min
-     - 19.3 min
-     - 3.8 min
    * - dac_msb_array
      - msb_array
      - 3
+     - 0.6 min
+     - 0.3 min
      - 0.4 min
      - 0.2 min
-     - 0.4 min
-     - 0.1 min
 
-The whole CI run of commit 826e526 took 28.5 minutes on eight cores and 201 CPU minutes, against
-36.3 minutes for commit 4a5f3a7 and the 30 minutes aimed at. The summed time of all runs fell from
-296 to 237 minutes, most of it in the function bench. Its six runs started 9.8 to 12.0
-minutes into dac.toml, after the 30 comparator runs, and each ran 13.5 to 14.7 minutes, against 22 to
-23 minutes before. The bench printed 69 s to 94 s for pass 1, 432 s to 490 s for the staircase pass
-and 174 s to 194 s for pass 3, 11.7 to 12.8 CPU minutes a run against 19.0 to 20.4 for commit
-4a5f3a7. Its passes now damp the ringing of the fast poles, read the cells and the staircase in one
-run and mark the logic's edges as breakpoints (doc/design_notes.rst). At tt sample 1 its transients
-took 32,841 iterations in this run, against 55,130 in a run of commit 67f9e2f on an idle machine.
+The whole CI run of commit 7bbd55e took 33.2 minutes on eight cores and 227 CPU minutes, against
+28.5 minutes and 201 CPU minutes for commit 826e526 and the 30 minutes aimed at. The power bench's
+post and the bench logic_power, which synthesise and simulate dac_digital, took about half a
+minute each, and the three planted faults 116 s. Every other bench ran the same decks as before and
+took 7% to 37% longer. At tt sample 1 the function bench's transients took 32,841 iterations, as in
+the run of commit 826e526, while it printed 88 s to 108 s for pass 1, 465 s to 520 s for the
+staircase pass and 190 s to 207 s for pass 3, against 69 s to 94 s, 432 s to 490 s and 174 s to
+194 s. The same work took more CPU time on the day of this run.
 
-The CI run of commit 4a5f3a7 held to two cores with taskset took 90.2 minutes and 177 CPU minutes.
-No run of commit 826e526 held to two cores was finished. No bench of it does more work than in
-commit 4a5f3a7, so its two-core time stays under that figure.
-The model bench (about 10 CPU minutes a run, twelve runs with its fault) and the OpenROAD flow
-(about 56 CPU minutes) run outside CI.
+The CI run of commit 7bbd55e held to two cores with taskset, on a clean clone, took 88.8 minutes
+and 174 CPU minutes and gave the same figures, against 90.2 minutes and 177 CPU minutes for commit
+4a5f3a7. The model bench (about 10 CPU minutes a run, twelve runs with its fault) and the OpenROAD
+flow (46 to 56 CPU minutes) run outside CI.

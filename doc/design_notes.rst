@@ -1131,14 +1131,15 @@ the gate and 1.04 mW with it. The flow's clock tree synthesis in the run below b
 leaves of about ten sinks, so the estimate now builds the same, which gives the 8.00 mW and
 1.19 mW above.
 
-The flow was run once on the gated logic, `make flow` at commit c39789f outside CI, in 25.6
-minutes wall and 46 CPU minutes. The clock gate came through synthesis, clock tree synthesis built
-a tree of 109 buffers under the gate for its 999 sinks, and OpenSTA timed the gate's enable as a
-clock gating check with 4.480 ns of setup slack at the slow corner. Setup still fails only at CKEN
-(-1.611 ns) and CHOP (-1.203 ns), against -1.556 ns and -1.18 ns before, because both now leave
-flip-flops behind the gate's delay. Every path between the gated registers and the others met, the
-worst by 3.879 ns of setup and 0.208 ns of hold, and the worst hold of the block fell from
-+0.090 ns to +0.037 ns, the removal check of reset_sync[0] from RST_N at the slow corner.
+The flow was run once on the gated logic, `make flow` at commit c39789f outside CI, in 25.6 minutes
+wall and 46 CPU minutes. The clock gate came through synthesis, clock tree synthesis built a tree of
+109 buffers under the gate for its 999 sinks, and OpenSTA timed the gate's enable as a clock gating
+check with 4.480 ns of setup slack at the slow corner. Setup still fails only at CKEN (-1.611 ns)
+and CHOP (-1.203 ns), against -1.57 ns and -1.18 ns in the path report of commit 67f9e2f, because
+both now leave flip-flops behind the gate's delay. Every path between the gated registers and the
+others met, the worst by 3.879 ns of setup, 0.142 ns of hold and 0.084 ns of reset removal, and the
+worst hold of the block fell from +0.090 ns to +0.037 ns, the removal check of reset_sync[0] from
+RST_N at the slow corner.
 
 The routed netlist of that run was simulated through the same bench and given to OpenROAD's
 report_power with its own SPEF. In zero-delay simulation its registers raced the clock tree's

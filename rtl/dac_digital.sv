@@ -52,8 +52,8 @@ module dac_digital (
 
   // calibration clock
   // cal_search and cal_sequencer hold still while codes are converted, so the kit's integrated
-  // clock gate stops their clock in CONVERT. Their thousand flip-flops would otherwise draw about
-  // 5 mW of clock power for nothing.
+  // clock gate stops their clock in CONVERT. Their 999 flip-flops and the clock tree behind the
+  // gate would otherwise draw about 7 mW in conversion.
   mode_t mode;
   logic  calibration_clock;
 

@@ -5,8 +5,9 @@ scale into a differential pair of 50 ohm loads. The five upper bits come from 36
 cells of 64 uA. At every power-up a current comparator ranks the cells, keeps the 31 nearest the
 median and folds them four times into binary groups of 16, 8, 4, 2 and 1 units, so the linearity
 comes from calibration and not from cell area. A plain 5-bit binary array of 2 uA units completes
-the converter. The MSB array is drawn in Magic and every converter bench simulates its extracted
-netlist, while the other blocks are still transistor schematics.
+the converter. The logic stops the clock of its calibration registers while it converts. The MSB
+array is drawn in Magic and every converter bench simulates its extracted netlist, while the other
+blocks are still transistor schematics.
 
 ```
  CODE[9:0] CLK RST_N BYPASS READY                       AVDD    AVDD
@@ -29,7 +30,7 @@ netlist, while the other blocks are still transistor schematics.
 ## Results
 
 The transistor and logic figures below come from one clean-clone CI run (`bash .ci/run`, which runs
-`signoff run` on each configuration in signoff/) of commit 826e526. In the converter benches the MSB
+`signoff run` on each configuration in signoff/) of commit 7bbd55e. In the converter benches the MSB
 array is the netlist extracted from its layout by Magic, with wiring capacitance, and every other
 block is its transistor schematic with junction areas and the estimated wires and ground network of
 spice/dac_core.spice. The locked corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C) and ff_hot
@@ -43,7 +44,7 @@ flow run outside CI, and their figures name their own runs.
 | cmp_noise_unit | at most 166.6 nA | 19.6 to 22.5 nA | CI, three corners, estimate from .noise |
 | cmp_noise_group | at most 666.6 nA | 54.1 to 62.2 nA | CI, three corners, estimate from .noise |
 | settle | at most 8 ns | 0.92 to 1.43 ns | CI, three corners at -40 C and 85 C, extracted array |
-| power | at most 10 mW | 6.57 mW | CI, tt, extracted array |
+| power | at most 10 mW | 7.76 mW, of which dac_digital 1.19 mW | CI, tt, extracted array, dac_digital by OpenSTA on its synthesised netlist |
 | function_tt | at most 0.25 LSB | 0.029 and 0.030 LSB | CI, tt, 2 samples, extracted array against the model |
 | agreement | at most 0.25 LSB | 0.028 to 0.033 LSB | CI, three corners, 2 samples, extracted array against the model |
 | cmp_pairs | 0 errors | 0 in all 6 runs, margins 1.9 to 80.6 nA | CI, three corners, 2 samples, extracted array, pass 3 run by cal_sequencer in d_cosim |
@@ -53,11 +54,16 @@ flow run outside CI, and their figures name their own runs.
 | inl_stretch, sfdr (stretch) | 0.3 LSB, 62 dBc | 0.25 LSB and 72.7 dBc at worst | error model, as above |
 | route, setup_slack, hold_slack | 0, at least 0 ns, at least 0 ns | 0, -1.611 ns (missed), +0.037 ns | `make flow` of dac_digital at commit c39789f, slow and fast corners with a 5% derate, outside CI |
 
+The power row takes dac_digital from OpenSTA on its synthesised netlist, with a clock tree of the
+kind that the flow builds and the Liberty's wire load model. The routed netlist of the flow run of
+commit c39789f draws 1.69 mW in the same conversion, which makes 8.26 mW in all.
+
 Rows of the project's own hold the findings of the design review at the same corners.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
 | glitch | at most 1.5 pV s | 0.10 to 0.38 pV s | CI, three corners at -40 C and 85 C, extracted array |
+| dac_digital_power | at most 2 mW | 1.19 mW | CI, tt, OpenSTA on the synthesised netlist with the activity of its gate-level simulation |
 | lsb_gain | -0.1% to 0.1% | -0.096% to 0.080% | CI, three corners, schematic |
 | row_ground_spread | at most 500 uV | 36 uV | CI, three corners, schematic with dac_core's ground network |
 | cmp_margin_mirror, cascode, follower, chopper | at least 50 mV each | 84, 54, 70 and 55 mV at their worst | CI, three corners, 10 samples, extracted array |
@@ -69,7 +75,7 @@ Rows of the project's own hold the findings of the design review at the same cor
 
 ![staircase](doc/staircase.png)
 
-The plot shows the 32-code staircase of tt sample 1 from the CI run of commit 826e526, measured on
+The plot shows the 32-code staircase of tt sample 1 from the CI run of commit 7bbd55e, measured on
 the whole circuit by the function bench and predicted by the model from the single-cell currents of
 the same run. `make run` writes the same plot.
 
@@ -141,8 +147,9 @@ gate's enable as a clock gating check from the cell's Liberty, so the SDC names 
 Setup fails only at the output ports CKEN (-1.611 ns) and CHOP (-1.203 ns). Both leave falling-edge
 flip-flops of cal_sequencer, and their 5 ns output delay counts from the next rising edge, which
 leaves nothing for the flip-flop. The worst register path meets by 1.745 ns, and every path between
-the gated registers and the others by at least 3.879 ns of setup and 0.208 ns of hold. Detailed
-routing takes 17 of the 25.6 minutes and the global router's pin access another 4.
+the gated registers and the others by at least 3.879 ns of setup, 0.142 ns of hold and 0.084 ns of
+reset removal. Detailed routing takes 17 of the 25.6 minutes and the global router's pin access
+another 4.
 
 D, EN and L are timed against the falling edge of CLK, which dac_clock carries to the drivers'
 latches. Their output delay is the setup minus the shortest clock delay at most (0.05 ns), and at
