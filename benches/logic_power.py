@@ -1,15 +1,16 @@
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tb"))
 
 from benches.measure import MeasurementError  # noqa: E402
+from rtl_search import BenchError, kit_cells, kit_models, require_tools  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
 RTL = [ROOT / "rtl" / f"{module}.sv" for module in ("cal_search", "code_map", "cal_sequencer", "dac_digital")]
 BENCH = ROOT / "tb" / "dac_digital_power_tb.sv"
 NETLIST_SCRIPT = ROOT / "benches" / "digital_netlist.tcl"
@@ -24,27 +25,11 @@ GROUPS = ("Sequential", "Combinational", "Clock", "Macro", "Pad", "Total")
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 
 
-def cell_folder():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise MeasurementError("PDK_ROOT is not set")
-    folder = Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
-    if not folder.is_dir():
-        raise MeasurementError(f"{folder} is missing")
-    return folder
-
-
 def liberty():
-    path = cell_folder() / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
+    path = kit_cells() / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
     if not path.is_file():
         raise MeasurementError(f"{path} is missing")
     return path
-
-
-def require(*tools):
-    missing = [tool for tool in tools if shutil.which(tool) is None]
-    if missing:
-        raise MeasurementError(f"missing tool: {', '.join(missing)}")
 
 
 def run(command, folder, log, environment=None):
@@ -81,7 +66,7 @@ def power_groups(text):
 
 
 def synthesise(folder):
-    require("yosys")
+    require_tools("yosys")
     netlist = folder / "dac_digital_cells.v"
     run(["yosys", "-q", "-l", "digital_netlist.log", "-c", str(NETLIST_SCRIPT)], folder, "digital_netlist.out",
         {"POWER_LIBERTY": str(liberty()), "POWER_RTL": " ".join(str(path) for path in RTL),
@@ -96,12 +81,11 @@ def synthesise(folder):
 # changes after every clock pin of its edge has seen the edge, even through a gate or a tree of
 # zero-delay buffers, where at zero it would race them.
 def record_activity(folder, sources):
-    require("iverilog", "vvp")
-    models = cell_folder() / "verilog"
+    require_tools("iverilog", "vvp")
+    libraries = [argument for model in kit_models() for argument in ("-l", str(model))]
     compiled = subprocess.run(
         ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#0.1", "-s", "dac_digital_power_tb", "-o", "power_tb.vvp",
-         str(BENCH), *(str(source) for source in sources),
-         "-l", str(models / "primitives.v"), "-l", str(models / "sky130_fd_sc_hd.v")],
+         str(BENCH), *(str(source) for source in sources), *libraries],
         cwd=folder, capture_output=True, text=True)
     if compiled.returncode != 0 or compiled.stdout.strip() or compiled.stderr.strip():
         raise MeasurementError(f"the gate-level bench does not compile cleanly:\n{compiled.stdout}{compiled.stderr}")
@@ -117,7 +101,7 @@ def record_activity(folder, sources):
 
 
 def report_power(folder, netlist, vcd, top="dac_digital", sdc=ROOT / "flow" / "dac_digital.sdc", scope=SCOPE):
-    require("sta")
+    require_tools("sta")
     text = run(["sta", "-no_init", "-no_splash", "-exit", str(POWER_SCRIPT)], folder, "digital_power.log",
                {"POWER_LIBERTY": str(liberty()), "POWER_NETLIST": str(netlist), "POWER_VCD": str(vcd),
                 "POWER_TOP": top, "POWER_SDC": str(sdc), "POWER_SCOPE": scope, "FLOW_DIR": str(ROOT / "flow")})
@@ -149,6 +133,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (MeasurementError, OSError) as error:
+    except (MeasurementError, BenchError, OSError) as error:
         print(f"logic power measurement failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -20,6 +20,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (MeasurementError, OSError) as error:
+    except (MeasurementError, logic_power.BenchError, OSError) as error:
         print(f"power measurement failed: {error}", file=sys.stderr)
         sys.exit(1)

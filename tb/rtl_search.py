@@ -22,12 +22,20 @@ class BenchError(RuntimeError):
     pass
 
 
-# functional models of the kit's cells, for the clock gate that dac_digital instantiates
-def kit_models():
+# the kit's standard cells, of which dac_digital instantiates the clock gate
+def kit_cells():
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise BenchError("PDK_ROOT is not set, so the kit's cell models cannot be found")
-    folder = Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+        raise BenchError("PDK_ROOT is not set, so the kit's standard cells cannot be found")
+    folder = Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
+    if not folder.is_dir():
+        raise BenchError(f"{folder} is missing")
+    return folder
+
+
+# functional models of those cells
+def kit_models():
+    folder = kit_cells() / "verilog"
     models = [folder / "primitives.v", folder / "sky130_fd_sc_hd.v"]
     missing = [str(model) for model in models if not model.is_file()]
     if missing:
