@@ -744,7 +744,9 @@ minute each, and the three planted faults 116 s. Every other bench ran the same 
 took 7% to 37% longer. At tt sample 1 the function bench's transients took 32,841 iterations, as in
 the run of commit 826e526, while it printed 88 s to 108 s for pass 1, 465 s to 520 s for the
 staircase pass and 190 s to 207 s for pass 3, against 69 s to 94 s, 432 s to 490 s and 174 s to
-194 s. The same work took more CPU time on the day of this run.
+194 s. The same work took more CPU time on the day of this run. The later CI run of commit
+0a40724, which changes no bench and gave the same figures, took 27.2 minutes and 186 CPU minutes on
+the same eight cores.
 
 The CI run of commit 7bbd55e held to two cores with taskset, on a clean clone, took 88.8 minutes
 and 174 CPU minutes and gave the same figures, against 90.2 minutes and 177 CPU minutes for commit
